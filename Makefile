@@ -1,0 +1,44 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/alnar.toml
+BUILD := build
+RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
+
+.PHONY: all rtl test signoff convert disturbances overrange lostedge pdmid cpu clean
+
+all: rtl
+
+# LOGIC FOR NGSPICE
+# The fast-bias image serves benches that start from the bias's operating point.
+rtl: $(BUILD)/rtl/alnar_ctrl.vvp $(BUILD)/rtl/alnar_ctrl_fastbias.vvp
+
+$(BUILD)/rtl/alnar_ctrl.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s alnar_ctrl_cosim -o $@ $(RTL)
+
+$(BUILD)/rtl/alnar_ctrl_fastbias.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s alnar_ctrl_cosim -Palnar_ctrl_cosim.BIAS_WAIT=4 -o $@ $(RTL)
+
+# CHECKS
+test: rtl
+	verilator --lint-only -Wall -Wno-ASCRANGE --top-module alnar_ctrl_cosim $(RTL)
+	tclsh tests/all.tcl
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# MAIN JOB: the whole circuit waking up and converting at typical
+convert: rtl
+	$(SIGNOFF) sim $(CONFIG) wakeup --corner typical
+
+# LONG RUNS, recorded in doc/disturbances.md
+disturbances: overrange lostedge pdmid
+
+overrange lostedge pdmid: rtl
+	$(SIGNOFF) sim benches/disturbances.toml $@ --corner typical | tee $(BUILD)/$@.txt
+
+cpu: rtl
+	$(SIGNOFF) sim benches/disturbances.toml cpu --corner typical | tee $(BUILD)/cpu.txt
+
+clean:
+	rm -rf $(BUILD)

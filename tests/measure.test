@@ -1,0 +1,158 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. tools measure.tcl]
+
+proc ramp {count step {offset 0.0}} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$offset + $index * $step}]
+    }
+    return $values
+}
+
+proc scratch {name text} {
+    set path [makeFile {} $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# ENDPOINT INL
+test inl-straight {a straight transfer has no INL and the LSB is its step} -body {
+    set result [measure::endpoint_inl [ramp 17 250e-12 1e-9]]
+    list [format %.6f [dict get $result inl_lsb]] [format %.3f [dict get $result lsb_ps]]
+} -result {0.000000 250.000}
+
+test inl-known {one code off by 0.05 LSB reads 0.05, not twice that} -body {
+    set delays [ramp 17 250e-12]
+    lset delays 5 [expr {[lindex $delays 5] + 0.05 * 250e-12}]
+    format %.4f [dict get [measure::endpoint_inl $delays] inl_lsb]
+} -result 0.0500
+
+test inl-dnl {a displaced code makes DNL on both of its steps} -body {
+    set delays [ramp 17 250e-12]
+    lset delays 5 [expr {[lindex $delays 5] + 0.05 * 250e-12}]
+    format %.4f [dict get [measure::endpoint_inl $delays] dnl_lsb]
+} -result 0.0500
+
+test inl-worst-both-orders {the larger error wins whichever code holds it} -body {
+    set first [ramp 17 250e-12]
+    lset first 3 [expr {[lindex $first 3] + 0.08 * 250e-12}]
+    lset first 10 [expr {[lindex $first 10] - 0.03 * 250e-12}]
+    set second [ramp 17 250e-12]
+    lset second 3 [expr {[lindex $second 3] - 0.03 * 250e-12}]
+    lset second 10 [expr {[lindex $second 10] + 0.08 * 250e-12}]
+    list [format %.3f [dict get [measure::endpoint_inl $first] inl_lsb]] \
+        [format %.3f [dict get [measure::endpoint_inl $second] inl_lsb]]
+} -result {0.080 0.080}
+
+test inl-falling {a transfer that falls is an error, not a figure} -body {
+    measure::endpoint_inl [ramp 17 -250e-12 5e-9]
+} -returnCodes error -match glob -result {*does not increase*}
+
+test inl-short {two codes are not a transfer} -body {
+    measure::endpoint_inl {1e-9 2e-9}
+} -returnCodes error -match glob -result {*at least three*}
+
+# READING
+test figures-meas {a .meas line with targ and trig is read by its first value} -body {
+    set path [scratch run1.log "dtc_d3              =  1.234500e-09 targ=  2.0e-09 trig=  7.655e-10\nnoise line\nbad = failed\n"]
+    set figures [measure::figures $path]
+    list [dict get $figures dtc_d3] [dict exists $figures bad]
+} -result {1.234500e-09 0}
+
+test dtc-missing {a missing code fails} -body {
+    set text ""
+    for {set code 0} {$code < 17} {incr code} {
+        if {$code != 7} {append text "dtc_d$code = [expr {$code * 250e-12}]\n"}
+    }
+    measure::dtc_delays [measure::figures [scratch run2.log $text]]
+} -returnCodes error -result {measure: dtc_d7 is missing}
+
+test figures-no-file {a missing log fails} -body {
+    measure::figures /nonexistent/run.log
+} -returnCodes error -match glob -result {*cannot read*}
+
+test table-garbled {a row that is not numeric fails} -body {
+    measure::table [scratch codes1.txt "1e-9 0 1\n2e-9 x 1\n"]
+} -returnCodes error -match glob -result {*line 2 is not numeric*}
+
+test table-empty {an empty record fails} -body {
+    measure::table [scratch codes2.txt "\n"]
+} -returnCodes error -match glob -result {*no rows*}
+
+# CODES
+test decode-bit-order {code0 is the least significant bit} -body {
+    measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0 1.8} 1.8
+} -result {1e-6 6 1}
+
+test decode-columns {a row without valid fails} -body {
+    measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0} 1.8
+} -returnCodes error -match glob -result {*columns*}
+
+test nominal {mid-scale input is code 8} -body {
+    format %.3f [measure::nominal_code [expr {0.15 + 0.111 * 1.8}] 0.15 1.8]
+} -result 8.000
+
+test valid-start {the run of valid that lasts to the end counts, not an earlier blip} -body {
+    measure::valid_start {0 1 0 0 1 1 1}
+} -result 4
+
+test wakeup-known {valid at cycle 10; 0.5 LSB between the window after valid and the settled one} -body {
+    set codes [concat [lrepeat 10 0] [lrepeat 16 8] [lrepeat 16 9] [lrepeat 16 8]]
+    set codes [lreplace $codes end-15 end {*}[concat [lrepeat 8 8] [lrepeat 8 9]]]
+    set valids [concat [lrepeat 10 0] [lrepeat 48 1]]
+    set result [measure::wakeup $codes $valids 20e-9 100e-9 60e-9 8.2]
+    list [format %.3f [dict get $result t_valid_us]] [format %.3f [dict get $result code_step_lsb]] \
+        [format %.3f [dict get $result code_error_lsb]]
+} -result {0.240 0.500 0.300}
+
+test wakeup-step-sign {a settled mean below the early one reads the same size of step} -body {
+    set codes [concat [lrepeat 16 9] [lrepeat 8 9] [lrepeat 16 8]]
+    set valids [lrepeat 40 1]
+    format %.3f [dict get [measure::wakeup $codes $valids 20e-9 0 0 8.0] code_step_lsb]
+} -result 1.000
+
+test wakeup-never-valid {no valid is an error, not a zero} -body {
+    measure::wakeup [lrepeat 40 8] [lrepeat 40 0] 20e-9 0 0 8.0
+} -returnCodes error -match glob -result {*never rises*}
+
+test wakeup-short {a record that ends too soon after valid fails} -body {
+    measure::wakeup [lrepeat 40 8] [concat [lrepeat 20 0] [lrepeat 20 1]] 20e-9 0 0 8.0
+} -returnCodes error -match glob -result {*need 32*}
+
+test levels-worst-both-orders {the worst level wins in either position} -body {
+    set valids [lrepeat 30 1]
+    set first [measure::levels [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] $valids \
+        {{0 9 3.5} {10 19 6.1} {20 29 9.0}}]
+    set second [measure::levels [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] $valids \
+        {{0 9 3.1} {10 19 6.0} {20 29 9.5}}]
+    list [dict get $first code_error_lsb] [dict get $second code_error_lsb]
+} -result {0.5 0.5}
+
+test levels-invalid {a level that holds an invalid cycle fails} -body {
+    measure::levels [lrepeat 30 5] [lreplace [lrepeat 30 1] 12 12 0] {{0 9 5} {10 19 5} {20 29 5}}
+} -returnCodes error -match glob -result {*valid is low*}
+
+# COMMAND LINE
+test inl-command {the INL script prints its figures from a log} -body {
+    set text ""
+    for {set code 0} {$code < 17} {incr code} {append text "dtc_d$code = [expr {1e-9 + $code * 250e-12}]\n"}
+    set path [scratch run3.log $text]
+    exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] $path
+} -match regexp -result {^inl_lsb = [0-9.]+e-1[0-9]\ndnl_lsb = [0-9.]+e-1[0-9]\nlsb_ps = 250$}
+
+test inl-command-missing {the INL script fails on a missing log} -body {
+    catch {exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] /nonexistent/run.log} message options
+    dict get $options -errorcode
+} -match glob -result {CHILDSTATUS * 1}
+
+test codes-command-missing {the code script fails when the record is missing} -body {
+    set folder [makeDirectory emptyrun]
+    catch {exec tclsh [file join [file dirname [info script]] .. tools codes.tcl] wakeup $folder} message options
+    dict get $options -errorcode
+} -match glob -result {CHILDSTATUS * 1}
+
+cleanupTests
