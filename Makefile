@@ -8,16 +8,11 @@ RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 all: rtl
 
 # LOGIC FOR NGSPICE
-# The fast-bias image serves benches that start from the bias's operating point.
-rtl: $(BUILD)/rtl/alnar_ctrl.vvp $(BUILD)/rtl/alnar_ctrl_fastbias.vvp
+rtl: $(BUILD)/rtl/alnar_ctrl.vvp
 
 $(BUILD)/rtl/alnar_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s alnar_ctrl_cosim -o $@ $(RTL)
-
-$(BUILD)/rtl/alnar_ctrl_fastbias.vvp: $(RTL)
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s alnar_ctrl_cosim -Palnar_ctrl_cosim.BIAS_WAIT=4 -o $@ $(RTL)
 
 # CHECKS
 test: rtl

@@ -1,13 +1,13 @@
 // Vector ports of alnar_ctrl for ngspice's d_cosim.
 `timescale 1ns/1ps
 
-// d_cosim lists inputs from the left end of the vector and outputs from the right end.
+// d_cosim maps the first node of each list to the leftmost bit.
 /* verilator lint_off ASCRANGE */
 module alnar_ctrl_cosim #(
   parameter int BIAS_WAIT = 32
 ) (
-  input  logic [0:21] din,             // clk pd lead lag extra done therm1..therm16
-  output logic [19:0] dout             // pd_a rst acq coarse0..3 fine0..6 code0..4 valid
+  input  wire [0:21] din,             // clk pd lead lag extra done therm1..therm16
+  output wire [0:19] dout             // pd_a rst acq coarse0..3 fine0..6 code0..4 valid
 );
 
   logic [16:1] therm;
@@ -26,6 +26,8 @@ module alnar_ctrl_cosim #(
     .code(code), .valid(valid)
   );
 
-  assign dout = {valid, code, fine, coarse, acq, rst, pd_a};
+  assign dout = {pd_a, rst, acq, coarse[0], coarse[1], coarse[2], coarse[3],
+                 fine[0], fine[1], fine[2], fine[3], fine[4], fine[5], fine[6],
+                 code[0], code[1], code[2], code[3], code[4], valid};
 
 endmodule

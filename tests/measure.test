@@ -84,13 +84,41 @@ test table-empty {an empty record fails} -body {
 } -returnCodes error -match glob -result {*no rows*}
 
 # CODES
-test decode-bit-order {code0 is the least significant bit} -body {
-    measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0 1.8} 1.8
-} -result {1e-6 6 1}
+proc row {time code valid {vin 0.35} {vref 0.15} {vdd 1.8}} {
+    set bits {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend bits [expr {($code >> $bit) & 1 ? $vdd : 0.0}]
+    }
+    return [concat $time $bits [expr {$valid ? $vdd : 0.0}] $vin $vref $vdd]
+}
 
-test decode-columns {a row without valid fails} -body {
-    measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0} 1.8
+proc record {codes valids {period 20e-9} {vins {}}} {
+    set cycles {}
+    set index 0
+    foreach code $codes valid $valids {
+        set vin [expr {[llength $vins] ? [lindex $vins $index] : 0.35}]
+        lappend cycles [measure::decode_row [row [expr {$index * $period}] $code $valid $vin]]
+        incr index
+    }
+    return $cycles
+}
+
+test decode-bit-order {code0 is the least significant bit} -body {
+    dict get [measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0 1.8 0.35 0.15 1.8}] code
+} -result 6
+
+test decode-columns {a row without vdda fails} -body {
+    measure::decode_row {1e-6 0.0 1.8 1.8 0.0 0.0 1.8 0.35 0.15}
 } -returnCodes error -match glob -result {*columns*}
+
+test decode-threshold {bits are read against the row's own supply} -body {
+    dict get [measure::decode_row {1e-6 1.0 1.0 0.0 0.0 0.0 1.0 0.35 0.15 1.62}] code
+} -result 3
+
+test decode-no-supply {a row taken while the supply is still down is not valid} -body {
+    set cycle [measure::decode_row {1e-8 0.0 0.0 0.0 0.0 0.0 0.01 0.35 0.15 0.02}]
+    list [dict get $cycle code] [dict get $cycle valid]
+} -result {0 0}
 
 test nominal {mid-scale input is code 8} -body {
     format %.3f [measure::nominal_code [expr {0.15 + 0.111 * 1.8}] 0.15 1.8]
@@ -100,40 +128,64 @@ test valid-start {the run of valid that lasts to the end counts, not an earlier 
     measure::valid_start {0 1 0 0 1 1 1}
 } -result 4
 
-test wakeup-known {valid at cycle 10; 0.5 LSB between the window after valid and the settled one} -body {
-    set codes [concat [lrepeat 10 0] [lrepeat 16 8] [lrepeat 16 9] [lrepeat 16 8]]
-    set codes [lreplace $codes end-15 end {*}[concat [lrepeat 8 8] [lrepeat 8 9]]]
-    set valids [concat [lrepeat 10 0] [lrepeat 48 1]]
-    set result [measure::wakeup $codes $valids 20e-9 100e-9 60e-9 8.2]
+test spacing {rows two periods apart are an error} -body {
+    measure::check_spacing [record {1 1 1} {1 1 1} 40e-9] 20e-9
+} -returnCodes error -match glob -result {*apart*}
+
+test wakeup-known {valid at cycle 12, 2 cycles after release; 0.5 LSB step; 0.3 LSB error} -body {
+    set codes [concat [lrepeat 12 0] [lrepeat 16 8] [lrepeat 16 8] [lrepeat 8 8] [lrepeat 8 9]]
+    set valids [concat [lrepeat 12 0] [lrepeat 48 1]]
+    set vin [expr {0.15 + 8.0 / 16 * 0.222 * 1.8}]
+    set result [measure::wakeup [record $codes $valids 20e-9 [lrepeat 60 $vin]] 40e-9]
     list [format %.3f [dict get $result t_valid_us]] [format %.3f [dict get $result code_step_lsb]] \
         [format %.3f [dict get $result code_error_lsb]]
-} -result {0.240 0.500 0.300}
+} -result {0.200 0.500 0.500}
 
 test wakeup-step-sign {a settled mean below the early one reads the same size of step} -body {
     set codes [concat [lrepeat 16 9] [lrepeat 8 9] [lrepeat 16 8]]
-    set valids [lrepeat 40 1]
-    format %.3f [dict get [measure::wakeup $codes $valids 20e-9 0 0 8.0] code_step_lsb]
+    format %.3f [dict get [measure::wakeup [record $codes [lrepeat 40 1]] 0] code_step_lsb]
 } -result 1.000
 
+test wakeup-before-release {cycles before the release do not count as valid} -body {
+    set result [measure::wakeup [record [lrepeat 50 8] [lrepeat 50 1]] 100e-9]
+    format %.3f [dict get $result t_valid_us]
+} -result 0.000
+
 test wakeup-never-valid {no valid is an error, not a zero} -body {
-    measure::wakeup [lrepeat 40 8] [lrepeat 40 0] 20e-9 0 0 8.0
+    measure::wakeup [record [lrepeat 40 8] [lrepeat 40 0]] 0
 } -returnCodes error -match glob -result {*never rises*}
 
 test wakeup-short {a record that ends too soon after valid fails} -body {
-    measure::wakeup [lrepeat 40 8] [concat [lrepeat 20 0] [lrepeat 20 1]] 20e-9 0 0 8.0
+    measure::wakeup [record [lrepeat 40 8] [concat [lrepeat 20 0] [lrepeat 20 1]]] 0
 } -returnCodes error -match glob -result {*need 32*}
 
+proc level_vin {code} {expr {0.15 + $code / 16.0 * 0.222 * 1.8}}
+
 test levels-worst-both-orders {the worst level wins in either position} -body {
-    set valids [lrepeat 30 1]
-    set first [measure::levels [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] $valids \
-        {{0 9 3.5} {10 19 6.1} {20 29 9.0}}]
-    set second [measure::levels [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] $valids \
-        {{0 9 3.1} {10 19 6.0} {20 29 9.5}}]
-    list [dict get $first code_error_lsb] [dict get $second code_error_lsb]
-} -result {0.5 0.5}
+    set vins [concat [lrepeat 10 [level_vin 3.5]] [lrepeat 10 [level_vin 6.1]] [lrepeat 10 [level_vin 9.0]]]
+    set first [measure::levels [record [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] \
+        [lrepeat 30 1] 20e-9 $vins] 3]
+    set vins [concat [lrepeat 10 [level_vin 3.1]] [lrepeat 10 [level_vin 6.0]] [lrepeat 10 [level_vin 9.5]]]
+    set second [measure::levels [record [concat [lrepeat 10 3] [lrepeat 10 6] [lrepeat 10 9]] \
+        [lrepeat 30 1] 20e-9 $vins] 3]
+    list [format %.3f [dict get $first code_error_lsb]] [format %.3f [dict get $second code_error_lsb]]
+} -result {0.500 0.500}
+
+test levels-window {only the last cycles of a level count} -body {
+    set vins [concat [lrepeat 15 [level_vin 4]] [lrepeat 15 [level_vin 6]] [lrepeat 15 [level_vin 8]]]
+    set codes [concat [lrepeat 5 0] [lrepeat 10 4] [lrepeat 5 9] [lrepeat 10 6] [lrepeat 15 8]]
+    set valids [concat [lrepeat 5 0] [lrepeat 40 1]]
+    format %.3f [dict get [measure::levels [record $codes $valids 20e-9 $vins] 3] code_error_lsb]
+} -result 0.000
+
+test levels-count {two levels where three are expected fail} -body {
+    set vins [concat [lrepeat 15 [level_vin 4]] [lrepeat 15 [level_vin 6]]]
+    measure::levels [record [lrepeat 30 5] [lrepeat 30 1] 20e-9 $vins] 3
+} -returnCodes error -match glob -result {*found 2 input levels*}
 
 test levels-invalid {a level that holds an invalid cycle fails} -body {
-    measure::levels [lrepeat 30 5] [lreplace [lrepeat 30 1] 12 12 0] {{0 9 5} {10 19 5} {20 29 5}}
+    set vins [concat [lrepeat 10 [level_vin 4]] [lrepeat 10 [level_vin 6]] [lrepeat 10 [level_vin 8]]]
+    measure::levels [record [lrepeat 30 5] [lreplace [lrepeat 30 1] 15 15 0] 20e-9 $vins] 3
 } -returnCodes error -match glob -result {*valid is low*}
 
 # COMMAND LINE

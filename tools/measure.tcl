@@ -91,8 +91,7 @@ proc measure::dtc_delays {figures {codes 17}} {
 }
 
 # CODE RECORDS
-# One row a clock cycle: code and valid. Returns the index of the first cycle of the first
-# unbroken run of valid that lasts to the end of the record, or -1.
+# Index of the first cycle of the run of valid that lasts to the end of the record, or -1.
 proc measure::valid_start {valids} {
     set start -1
     set index 0
@@ -114,64 +113,108 @@ proc measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Wake-up record: cycle period, the time of cycle 0, the pd release time, and one
-# {code valid} a cycle. The window after valid and the settled window are each `span` cycles.
-proc measure::wakeup {codes valids period start release nominal {span 16}} {
-    set first [valid_start $valids]
-    if {$first < 0} {
-        error "measure: valid never rises to stay"
-    }
-    set cycles [llength $codes]
-    if {$cycles - $first < 2 * $span} {
-        error "measure: only [expr {$cycles - $first}] valid cycles, need [expr {2 * $span}]"
-    }
-    set after [mean [lrange $codes $first [expr {$first + $span - 1}]]]
-    set settled [mean [lrange $codes end-[expr {$span - 1}] end]]
-    set t_valid [expr {$start + $first * $period - $release}]
-    return [dict create \
-        t_valid_us [expr {$t_valid * 1e6}] \
-        code_step_lsb [expr {abs($after - $settled)}] \
-        code_error_lsb [expr {abs($settled - $nominal)}] \
-        settled_code $settled]
-}
-
-# Mean code of each DC level: levels are {first last nominal} in cycle indices.
-# Every cycle of a level must be valid.
-proc measure::levels {codes valids levels} {
-    set worst 0.0
-    set means {}
-    foreach level $levels {
-        lassign $level first last nominal
-        if {$first < 0 || $last >= [llength $codes] || $last < $first} {
-            error "measure: level $first..$last is outside the record"
-        }
-        foreach valid [lrange $valids $first $last] {
-            if {!$valid} {error "measure: valid is low within level $first..$last"}
-        }
-        set value [mean [lrange $codes $first $last]]
-        lappend means $value
-        set error [expr {abs($value - $nominal)}]
-        if {$error > $worst} {set worst $error}
-    }
-    return [dict create code_error_lsb $worst means $means]
-}
-
 # Nominal ratiometric transfer: 16 LSB span 0.222 of the supply above vref.
 proc measure::nominal_code {vin vref vdd} {
     return [expr {16.0 * ($vin - $vref) / (0.222 * $vdd)}]
 }
 
-# Code and valid from the bridged outputs: bit voltages against half the supply.
-proc measure::decode_row {row vdd} {
-    set bits [lrange $row 1 end]
-    if {[llength $bits] != 6} {
-        error "measure: expected time, code0..code4 and valid, got [llength $row] columns"
+# A record row, one a clock cycle: time, code0..code4, valid, vin, vref, vdda.
+# Bits are read against half of that row's supply; a row without supply is not valid.
+proc measure::decode_row {row} {
+    if {[llength $row] != 10} {
+        error "measure: expected time, code0..code4, valid, vin, vref and vdda, got [llength $row] columns"
+    }
+    lassign $row time
+    set vdd [lindex $row 9]
+    if {$vdd < 0.5} {
+        return [dict create time $time code 0 valid 0 nominal 0.0 vin [lindex $row 7]]
     }
     set code 0
     set weight 1
-    foreach volts [lrange $bits 0 4] {
+    foreach volts [lrange $row 1 5] {
         if {$volts > $vdd / 2.0} {incr code $weight}
         set weight [expr {$weight * 2}]
     }
-    return [list [lindex $row 0] $code [expr {[lindex $bits 5] > $vdd / 2.0}]]
+    return [dict create time $time code $code valid [expr {[lindex $row 6] > $vdd / 2.0}] \
+        nominal [nominal_code [lindex $row 7] [lindex $row 8] $vdd] vin [lindex $row 7]]
+}
+
+proc measure::column {cycles name} {
+    set values {}
+    foreach cycle $cycles {lappend values [dict get $cycle $name]}
+    return $values
+}
+
+# Rows must be one clock period apart.
+proc measure::check_spacing {cycles period} {
+    set times [column $cycles time]
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set step [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
+        if {abs($step - $period) > 0.01 * $period} {
+            error "measure: rows are $step s apart, the clock period is $period s"
+        }
+    }
+}
+
+# Wake-up: the window after valid and the settled window at the end are each `span` cycles.
+proc measure::wakeup {cycles release {span 16}} {
+    set after_release {}
+    foreach cycle $cycles {
+        if {[dict get $cycle time] >= $release} {lappend after_release $cycle}
+    }
+    set valids [column $after_release valid]
+    set first [valid_start $valids]
+    if {$first < 0} {
+        error "measure: valid never rises to stay"
+    }
+    set count [expr {[llength $valids] - $first}]
+    if {$count < 2 * $span} {
+        error "measure: only $count valid cycles, need [expr {2 * $span}]"
+    }
+    set codes [column $after_release code]
+    set after [mean [lrange $codes $first [expr {$first + $span - 1}]]]
+    set settled [mean [lrange $codes end-[expr {$span - 1}] end]]
+    set nominal [mean [lrange [column $after_release nominal] end-[expr {$span - 1}] end]]
+    return [dict create \
+        t_valid_us [expr {([dict get [lindex $after_release $first] time] - $release) * 1e6}] \
+        code_step_lsb [expr {abs($after - $settled)}] \
+        code_error_lsb [expr {abs($settled - $nominal)}] \
+        settled_code $settled]
+}
+
+# DC levels: runs of rows with one vin. The last `span` cycles of each run are averaged and
+# must all be valid. Returns the worst error against the nominal transfer and each mean.
+proc measure::levels {cycles expected {span 10}} {
+    set runs {}
+    set run {}
+    set level {}
+    foreach cycle $cycles {
+        set vin [format %.4f [dict get $cycle vin]]
+        if {$vin ne $level && [llength $run]} {
+            lappend runs $run
+            set run {}
+        }
+        set level $vin
+        lappend run $cycle
+    }
+    if {[llength $run]} {lappend runs $run}
+    if {[llength $runs] != $expected} {
+        error "measure: found [llength $runs] input levels, expected $expected"
+    }
+    set worst 0.0
+    set means {}
+    foreach run $runs {
+        if {[llength $run] < $span} {
+            error "measure: a level lasts [llength $run] cycles, need $span"
+        }
+        set window [lrange $run end-[expr {$span - 1}] end]
+        if {[lsearch [column $window valid] 0] >= 0} {
+            error "measure: valid is low within the level at vin [dict get [lindex $window 0] vin]"
+        }
+        set value [mean [column $window code]]
+        lappend means $value
+        set error [expr {abs($value - [mean [column $window nominal]])}]
+        if {$error > $worst} {set worst $error}
+    }
+    return [dict create code_error_lsb $worst means $means]
 }

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit was designed, by reviewers who saw only the
+specification, its limits and the plan. A second set of cases came later from a reading of the plan
+(C1 to C4). Each row gives the failing case, its fix, and the run that covers it. Status says what
+that run shows today; the figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Excess delay on the line's bias shrinks to 12.4 ns at fast_hot where 15.5 to 17.9 ns is needed,
+       and its shortest code is too long at slow_cold.
+     - serious
+     - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
+     - Rows ed_min and ed_max (bench ed_range) at every corner; wakeup at every corner.
+   * - R2
+     - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
+     - serious
+     - vref 0.15 V, full scale 0.40 V at 1.8 V, n-well tied to the pair's source.
+     - Rows vtc_linearity and vtc_headroom (bench vtc_linearity) at every corner.
+   * - R3
+     - Full scale followed vdda and the MIM corner (0.48 V to 0.74 V).
+     - serious
+     - Unit load mostly MIM, full scale ratiometric to vdda, guaranteed range 1 to 15 LSB.
+     - Row conversion at every corner; the unit delay (bench dtc_tdc) and ramp slope (bench
+       vtc_linearity) printed at every corner.
+   * - R4
+     - An over-range input widens the pulse until the DTC and TDC phases collide; a negative width
+       stalls the sequencer.
+     - serious
+     - Clamps in tdc_sampler: late f released from the line's end, early f releases r.
+     - Row dtc_clamps (bench dtc_tdc) at every corner; whole-loop overload run
+       (make overrange), recorded in doc/disturbances.md.
+   * - R5
+     - A lost or extra pulse is never detected and valid stays high with frozen codes.
+     - serious
+     - done toggle, extra-edge flag, lock monitor, rst into every analog block, select switched only
+       while its inputs are low.
+     - Row pd_extra (bench pd_window); lost-edge run (make lostedge), recorded in
+       doc/disturbances.md.
+   * - R6
+     - Wake-up starts from the pulse in flight at power-down.
+     - serious
+     - pd_a and rst clear ramps, line, flip-flops and excess delay; lead and lag ignored until the
+       first injected pulse returns.
+     - pd asserted mid-conversion and released (make pdmid), recorded in doc/disturbances.md.
+   * - R7
+     - A unit sigma of 1% misses the THD row on the worst of 10 seeds.
+     - serious
+     - Unit sigma/mean at most 0.5%, tap select paths included.
+     - Row inl (bench array_inl, 10 seeds, every corner); the model's thd row is not built yet.
+   * - R8
+     - Excess-delay jitter at 35 uA costs 0.06 to 0.08 LSB at fast_hot.
+     - serious
+     - Excess delay at 150 uA, width noise from .noise per corner into the model.
+     - Row ed_jitter (bench ed_noise, an estimate from .noise) at every corner.
+   * - R9
+     - Line activity kicks a shared bias net while the f ramp runs.
+     - serious
+     - One reference, three mirror branches with their own decoupled nets.
+     - Three separate branch currents in circuits/bias.spice; the VTC-plus-line bench is not built
+       yet and is listed in signoff/pending.
+   * - R10
+     - The CI plan did not match the cost of a cycle.
+     - serious
+     - Under 1,000 MOSFETs, wake-up run ends shortly after valid, DC points in three runs of three,
+       cost per cycle measured first.
+     - CPU per cycle (make cpu), recorded in doc/disturbances.md; CI wall time in the README.
+   * - m1
+     - Select and output code could decode a bubble differently.
+     - minor
+     - One rule: leading ones from therm1.
+     - Row sampler_bubble at every corner; the same function in rtl/alnar_ctrl.sv.
+   * - m2
+     - pd acted only through a synchroniser, so a stopped clock never powered down.
+     - minor
+     - pd asserts pd_a and the logic's reset asynchronously; release is synchronous.
+     - Row pd_current (bench powerdown, clock running).
+   * - m3
+     - The code could be captured while it changes; latency against gains was not stated.
+     - minor
+     - One change edge, capture by the loop's r edge, Gray fine bits, recurrence in
+       doc/loop_tracking.md.
+     - tests/rtl plant at three corner scalings; wakeup at every corner.
+   * - m4
+     - A binary fine section puts a 20 ps step at a carry.
+     - minor
+     - Both paths on one shared current, r/f difference at most 2 ps over the codes in use.
+     - Row ed_match at every corner.
+   * - m5
+     - The circulating pulse is the whole DTC output, so the VTC output reaches 33 LSB.
+     - minor
+     - Stated in the plan; the sequencer is designed to it.
+     - Bench dtc_tdc drives widths up to 33 LSB.
+   * - m6
+     - A 24-cycle bias wait was shorter than the bias start-up limit.
+     - minor
+     - 32 cycles, bias designed for 300 ns at slow_cold.
+     - Row bias_startup at every corner.
+   * - m7
+     - Minimum-length gates on vdda leak 0.45 uA at fast_hot.
+     - minor
+     - Stacked or long devices, leakage per block.
+     - Row pd_current at fast_hot.
+   * - C1
+     - A full-swing tone near 1 MHz needs 110 to 220 ps a cycle of excess-delay change; tracking
+       gives 50 ps, so the loop slips and valid drops. No DC bench shows it.
+     - serious
+     - Proposed: feed-forward of the code into the fine setting (five fine steps an LSB).
+     - Still open: listed in signoff/pending until the model carries the phase loop and a 1 MHz
+       tone.
+   * - C2
+     - A search judged against the nearest clock edge can lock to two periods at slow_cold.
+     - serious
+     - One pulse per trial, judged against the first clock edge after its launch (done must toggle
+       before the judging edge).
+     - Fixed in rtl/alnar_ctrl.sv; plant case slow-double-edge in tests/rtl.test.
+   * - C3
+     - From an unknown starting level, 7 fine bits cannot hold the input swing plus a coarse step.
+     - serious
+     - Proposed: 8 fine bits, or the feed-forward of C1 with the coarse chosen for u = 0.
+     - Still open: listed in signoff/pending; the DC wake-up runs do not show it.
+   * - C4
+     - A running clock in power-down can toggle enough capacitance on vdda to pass 2 uA, and the
+       bench need not run the clock.
+     - serious
+     - Clock gated by rst at the first gate of phase_detector; power-down measured with the clock
+       running.
+     - Row pd_current (bench powerdown, 50 MHz clock running) at fast_hot.
