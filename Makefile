@@ -32,8 +32,10 @@ disturbances: overrange lostedge pdmid
 overrange lostedge pdmid: rtl
 	$(SIGNOFF) sim benches/disturbances.toml $@ --corner typical | tee $(BUILD)/$@.txt
 
-cpu: rtl
-	$(SIGNOFF) sim benches/disturbances.toml cpu --corner typical | tee $(BUILD)/cpu.txt
+# CPU cost of the whole circuit, from ngspice's own accounting in the wake-up run
+cpu: convert
+	grep -E 'Transient (analysis time|timepoints|iterations)' \
+	  $(BUILD)/signoff/alnar.sim.wakeup/spec/wakeup/typical/run.log | tee $(BUILD)/cpu.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -47,6 +47,7 @@ set wr_singlescale
 run
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
 wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
+rusage all
 quit
 .endc
 .end

@@ -6,6 +6,8 @@
 xclock_buffer clk vssd vssd vddd vddd clk_buffered sky130_fd_sc_hd__clkbuf_4
 
 * LOGIC
+* One threshold on the input bridge: a band between two thresholds makes X, and 1-X-0 is two
+* falling edges to the logic.
 abridge_in [clk_buffered pd lead lag extra done therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16]
 + [d_clk d_pd d_lead d_lag d_extra d_done d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8
@@ -18,7 +20,7 @@ abridge_out [d_pd_a d_rst d_acq d_c0 d_c1 d_c2 d_c3 d_g0 d_g1 d_g2 d_g3 d_g4 d_g
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_valid]
 + [l_pd_a l_rst l_acq l_c0 l_c1 l_c2 l_c3 l_g0 l_g1 l_g2 l_g3 l_g4 l_g5 l_g6
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_valid] alnar_bridge_out
-.model alnar_bridge_in adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=10p fall_delay=10p)
+.model alnar_bridge_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model alnar_bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 
 * KIT BUFFERS TO THE ANALOG BLOCKS AND OUTPUTS
@@ -49,7 +51,7 @@ xvtc vdda vssa ib_ramp rst r_excess f_excess vin vref r_vtc f_vtc vtc
 xphase vdda vssa rst clk_buffered acq r_vtc f_vtc r_phase f_phase lead lag extra phase_detector
 xline vdda vssa ib_line rst clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out delay_array
-xsampler vdda vssa ib_line rst r_phase f_phase r_sampler f_sampler clear line_in tap0 tap1 tap2 tap3 tap4
+xsampler vdda vssa rst r_phase f_phase r_sampler f_sampler clear line_in tap0 tap1 tap2 tap3 tap4
 + tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 done tdc_sampler

@@ -183,6 +183,15 @@ test levels-count {two levels where three are expected fail} -body {
     measure::levels [record [lrepeat 30 5] [lrepeat 30 1] 20e-9 $vins] 3
 } -returnCodes error -match glob -result {*found 2 input levels*}
 
+test phases-report {each level reports its last cycles and how long valid held} -body {
+    set vins [concat [lrepeat 20 [level_vin 8]] [lrepeat 20 [level_vin 17.6]]]
+    set codes [concat [lrepeat 20 8] [lrepeat 10 12] [lrepeat 10 16]]
+    set valids [concat [lrepeat 10 0] [lrepeat 10 1] [lrepeat 20 1]]
+    set report [measure::phases [record $codes $valids 20e-9 $vins]]
+    list [llength $report] [dict get [lindex $report 0] valid_all] [dict get [lindex $report 1] code] \
+        [format %.1f [dict get [lindex $report 1] nominal]]
+} -result {2 0.5 16.0 17.6}
+
 test levels-invalid {a level that holds an invalid cycle fails} -body {
     set vins [concat [lrepeat 10 [level_vin 4]] [lrepeat 10 [level_vin 6]] [lrepeat 10 [level_vin 8]]]
     measure::levels [record [lrepeat 30 5] [lreplace [lrepeat 30 1] 15 15 0] 20e-9 $vins] 3

@@ -35,8 +35,20 @@ if {[catch {
             }
             set names {code_error_lsb mean_code1 mean_code2 mean_code3}
         }
+        phases {
+            set names {}
+            set result [dict create]
+            set index 0
+            foreach phase [measure::phases $cycles] {
+                incr index
+                foreach name {start vin nominal code valid_end valid_all} {
+                    dict set result phase${index}_$name [dict get $phase $name]
+                    lappend names phase${index}_$name
+                }
+            }
+        }
         default {
-            error "usage: codes.tcl wakeup|levels ?folder?"
+            error "usage: codes.tcl wakeup|levels|phases ?folder?"
         }
     }
 } message]} {

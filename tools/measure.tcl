@@ -182,9 +182,8 @@ proc measure::wakeup {cycles release {span 16}} {
         settled_code $settled]
 }
 
-# DC levels: runs of rows with one vin. The last `span` cycles of each run are averaged and
-# must all be valid. Returns the worst error against the nominal transfer and each mean.
-proc measure::levels {cycles expected {span 10}} {
+# Runs of rows with one vin, in order.
+proc measure::runs {cycles} {
     set runs {}
     set run {}
     set level {}
@@ -198,6 +197,31 @@ proc measure::levels {cycles expected {span 10}} {
         lappend run $cycle
     }
     if {[llength $run]} {lappend runs $run}
+    return $runs
+}
+
+# Disturbance report: for each input level, its vin, the mean code of its last `span` cycles,
+# the share of those cycles with valid high, and the valid share over the whole level.
+proc measure::phases {cycles {span 10}} {
+    set report {}
+    foreach run [runs $cycles] {
+        set window [lrange $run end-[expr {$span - 1}] end]
+        set valids [column $run valid]
+        lappend report [dict create \
+            start [dict get [lindex $run 0] time] \
+            vin [dict get [lindex $run 0] vin] \
+            nominal [dict get [lindex $run end] nominal] \
+            code [mean [column $window code]] \
+            valid_end [mean [column $window valid]] \
+            valid_all [mean $valids]]
+    }
+    return $report
+}
+
+# DC levels: runs of rows with one vin. The last `span` cycles of each run are averaged and
+# must all be valid. Returns the worst error against the nominal transfer and each mean.
+proc measure::levels {cycles expected {span 10}} {
+    set runs [runs $cycles]
     if {[llength $runs] != $expected} {
         error "measure: found [llength $runs] input levels, expected $expected"
     }

@@ -1,0 +1,55 @@
+Alnar overload recovery: mid-scale, 10% over range, mid-scale, below vref, mid-scale
+.param tperiod=20n
+.param trelease=300n
+.param tend=4u
+.param vref_dc=0.15
+.param vin_mid={0.15 + 0.5*0.222*vdd}
+.param vin_over={0.15 + 1.1*0.222*vdd}
+.param vin_under={0.15 - 0.1*0.222*vdd}
+
+* SUPPLIES, pd high while they ramp
+vdda vdda 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vddd})
+vpd pd_source 0 pwl(0 {vddd} {trelease} {vddd} {trelease+100p} 0)
+rpd pd_source pd 500
+
+* CLOCK, 50 MHz, first rising edge at 5 ns
+vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p {tperiod/2-100p} {tperiod})
+rclk clk_source clk 50
+
+* INPUTS through the driver's impedance
+vvin vin_source 0 pwl(0 {vin_mid} 2.415u {vin_mid} 2.416u {vin_over} 2.815u {vin_over} 2.816u {vin_mid}
++ 3.215u {vin_mid} 3.216u {vin_under} 3.615u {vin_under} 3.616u {vin_mid})
+rvin vin_source vin 1k
+cvin vin 0 2p
+vvref vref_source 0 {vref_dc}
+rvref vref_source vref 1k
+cvref vref 0 2p
+
+xadc vin vref clk pd code0 code1 code2 code3 code4 valid vdda 0 vddd 0 alnar
+.include circuits/alnar.spice
+.model alnar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alnar_ctrl.vvp"]
+
+* LOADS
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccode4 code4 0 10f
+cvalid valid 0 10f
+
+.tran {tperiod} {tend}
+.meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
+.meas tran bench_release when v(pd)={vddd/2} fall=1
+
+* One row a clock period, 5 ns after the outputs change on the falling edge. The quit keeps batch
+* mode from running the transient a second time, which d_cosim cannot do.
+.control
+set wr_singlescale
+run
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
+wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
+rusage all
+quit
+.endc
+.end

@@ -1,0 +1,57 @@
+Alnar power-down asserted mid-conversion and released again
+.param tperiod=20n
+.param trelease=300n
+.param tpd2=2.407u
+.param trelease2={tpd2 + 200n}
+.param tend={trelease2 + 2u + 32*tperiod}
+.param vref_dc=0.15
+.param vin_dc={0.15 + 0.5*0.222*vdd}
+
+* SUPPLIES, pd high while they ramp
+vdda vdda 0 pwl(0 0 100n {vdd})
+vddd vddd 0 pwl(0 0 100n {vddd})
+vpd pd_source 0 pwl(0 {vddd} {trelease} {vddd} {trelease+100p} 0 {tpd2} 0 {tpd2+100p} {vddd}
++ {trelease2} {vddd} {trelease2+100p} 0)
+rpd pd_source pd 500
+
+* CLOCK, 50 MHz, first rising edge at 5 ns
+vclk clk_source 0 pulse(0 {vddd} 5n 100p 100p {tperiod/2-100p} {tperiod})
+rclk clk_source clk 50
+
+* INPUTS through the driver's impedance
+vvin vin_source 0 {vin_dc}
+rvin vin_source vin 1k
+cvin vin 0 2p
+vvref vref_source 0 {vref_dc}
+rvref vref_source vref 1k
+cvref vref 0 2p
+
+xadc vin vref clk pd code0 code1 code2 code3 code4 valid vdda 0 vddd 0 alnar
+.include circuits/alnar.spice
+.model alnar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alnar_ctrl.vvp"]
+
+* LOADS
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccode4 code4 0 10f
+cvalid valid 0 10f
+
+.tran {tperiod} {tend}
+.meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
+.meas tran bench_release when v(pd)={vddd/2} fall=2
+.meas tran t_valid_first when v(valid)={vddd/2} rise=1
+.meas tran bench_i_active avg i(vdda) from={tend-32*tperiod} to={tend}
+
+* One row a clock period, 5 ns after the outputs change on the falling edge. The quit keeps batch
+* mode from running the transient a second time, which d_cosim cannot do.
+.control
+set wr_singlescale
+run
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
+wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
+rusage all
+quit
+.endc
+.end
