@@ -1,0 +1,95 @@
+excess_delay width jitter, estimated from .noise
+
+* This is an estimate from small-signal .noise, because transient devices are
+* silent in ngspice. One ramp stage is held where it crosses: its source
+* current noise is integrated over each ramp of the path, and the noise of its
+* inverter at the trip point is divided by the ramp slope. The path is coarse 5
+* and fine 64, about 18 ns of ramps. The bias is made noiseless here, so the
+* noise of the two vbn nets is not included. r and f are uncorrelated, so the
+* width jitter is sqrt(2) times one path.
+
+.option sparse
+
+* RAMP TIMES AT COARSE 5, FINE 64 (ns) AND CORNER UNIT DELAY
+.param t1=0.8 t2=0.8 t3=8.8 t4=3.2 t5=4.4
+.param delta_ps={vdd > 1.9 ? 152.5 : (vdd < 1.7 ? 417.5 : 250)}
+.csparam vdd_c={vdd}
+.csparam delta_c={delta_ps}
+
+* SUPPLY AND BIAS
+vdda vdda 0 {vdd}
+ib vdda vbn dc 5u ac 1
+xbn vbn vbn ys 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xrb ys 0 0 sky130_fd_pr__res_high_po w=1 l=316.2
+cquiet vbn 0 1u
+
+* The block itself is placed idle, so that its stage subcircuit is available here
+xidle vdda 0 ib_idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
+
+* RAMP SOURCE AT THE TRIP POINT
+xa vdda 0 vbn vdda vdda ra za qa excess_delay_stage
+vra ra_s 0 {vdd/2}
+vsense ra_s ra 0
+hsense ni 0 vsense 1
+
+* INVERTER AT THE TRIP POINT
+xb vdda 0 vbn vdda 0 rb zb qb excess_delay_stage
+vrb rb 0 dc {vdd/2} ac 1
+
+.control
+let half = const.vdd_c/2
+dc vrb 0.4 1.4 0.5m
+meas dc v_trip when v(qb)=$&half
+alter vrb dc = $&v_trip
+alter vra dc = $&v_trip
+op
+let i_ramp = i(vsense)
+let v_trip = dc1.v_trip
+
+* source current noise, integrated over each ramp
+noise v(ni) ib dec 40 1k 20G
+setplot noise1
+let f = frequency
+let s = onoise_spectrum*onoise_spectrum
+let n = length(f)
+let fl = f[0,n-2]
+let fh = f[1,n-1]
+let pi = 3.14159265
+compose tramp values 0.8e-9 0.8e-9 8.8e-9 3.2e-9 4.4e-9
+compose share values 1 1 1 1 0.5
+let var_ramp = 0
+let var_inv_unit = 0
+let k = 0
+while k < 5
+  let tr = tramp[k]
+  let w = (sin(pi*f*tr)/(pi*f))^2
+  let g = s*w
+  let gl = g[0,n-2]
+  let gh = g[1,n-1]
+  let var_ramp = var_ramp + share[k]*mean((gl+gh)/2*(fh-fl))*(n-1)/(op1.i_ramp*op1.i_ramp)
+  let var_inv_unit = var_inv_unit + tr*tr
+  let k = k + 1
+end
+
+* inverter noise at its trip point, referred to its input and divided by the ramp slope
+noise v(qb) vrb dec 40 1k 20G
+setplot noise3
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise4
+let v_in = onoise_total/noise3.gain
+let dv = const.vdd_c - op1.v_trip
+let var_inv = noise1.var_inv_unit*v_in*v_in/(dv*dv)
+
+let path_ps = sqrt(noise1.var_ramp + var_inv)*1e12
+let ramp_ps = sqrt(noise1.var_ramp)*1e12
+let inv_ps = sqrt(var_inv)*1e12
+let width_jitter_ps = sqrt(2)*path_ps
+let width_jitter_lsb = width_jitter_ps/const.delta_c
+let i_ramp_ua = op1.i_ramp*1e6
+echo "i_ramp_ua = $&i_ramp_ua"
+echo "ramp_path_ps = $&ramp_ps"
+echo "inverter_path_ps = $&inv_ps"
+echo "width_jitter_ps = $&width_jitter_ps"
+echo "width_jitter_lsb = $&width_jitter_lsb"
+.endc
+.end

@@ -1,0 +1,77 @@
+excess_delay range, steps and supply current
+
+* SUPPLIES AND CODE LEVELS
+vdda vdda 0 {vdd}
+vdda_e vdda_e 0 {vdd}
+vlo lo_s 0 0
+vhi hi_s 0 {vdd}
+rlo lo_s lo 500
+rhi hi_s hi 500
+
+* PULSES
+* A single pulse for the range instances, and 50 MHz with a 2 ns width for the
+* current, at coarse 5 and fine 64 (about 17 ns, just above the typical lock range).
+vr r_s 0 pulse(0 {vdd} 2n 100p 100p 1n 100n)
+vf f_s 0 pulse(0 {vdd} 4n 100p 100p 1n 100n)
+rr r_s r_in 500
+rf f_s f_in 500
+vr2 r2_s 0 pulse(0 {vdd} 2n 100p 100p 1n 20n)
+vf2 f2_s 0 pulse(0 {vdd} 4n 100p 100p 1n 20n)
+rr2 r2_s r2_in 500
+rf2 f2_s f2_in 500
+
+* BIAS
+ia ib_a 0 5u
+ib ib_b 0 5u
+ic ib_c 0 5u
+id ib_d 0 5u
+ie ib_e 0 5u
+
+* DEVICES UNDER TEST
+*                          c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0
+xa vdda 0 ib_a 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
+xb vdda 0 ib_b 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
+xc vdda 0 ib_c 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
+xd vdda 0 ib_d 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
+xe vdda_e 0 ib_e 0 r2_in f2_in lo hi lo hi hi hi lo lo lo lo lo re fe excess_delay
+
+* LOADS
+xla ra 0 0 vdda vdda la sky130_fd_sc_hd__inv_1
+xlb rb 0 0 vdda vdda lb sky130_fd_sc_hd__inv_1
+xlc rc 0 0 vdda vdda lc sky130_fd_sc_hd__inv_1
+xld rd 0 0 vdda vdda ld sky130_fd_sc_hd__inv_1
+xle re 0 0 vdda vdda le sky130_fd_sc_hd__inv_1
+xlfa fa 0 0 vdda vdda lfa sky130_fd_sc_hd__inv_1
+xlfb fb 0 0 vdda vdda lfb sky130_fd_sc_hd__inv_1
+xlfc fc 0 0 vdda vdda lfc sky130_fd_sc_hd__inv_1
+xlfd fd 0 0 vdda vdda lfd sky130_fd_sc_hd__inv_1
+xlfe fe 0 0 vdda vdda lfe sky130_fd_sc_hd__inv_1
+cw_ra ra 0 10f
+cw_rb rb 0 10f
+cw_rc rc 0 10f
+cw_rd rd 0 10f
+cw_re re 0 10f
+cw_fa fa 0 10f
+cw_fb fb 0 10f
+cw_fc fc 0 10f
+cw_fd fd 0 10f
+cw_fe fe 0 10f
+
+.tran 10p 62n
+
+* FIGURES
+.meas tran t_min trig v(r_in) val={vdd/2} rise=1 targ v(ra) val={vdd/2} rise=1
+.meas tran t_max trig v(r_in) val={vdd/2} rise=1 targ v(rb) val={vdd/2} rise=1
+.meas tran t_c15 trig v(r_in) val={vdd/2} rise=1 targ v(rc) val={vdd/2} rise=1
+.meas tran t_f127 trig v(r_in) val={vdd/2} rise=1 targ v(rd) val={vdd/2} rise=1
+.meas tran t_e trig v(r2_in) val={vdd/2} rise=2 targ v(re) val={vdd/2} rise=2
+.meas tran w_e trig v(re) val={vdd/2} rise=2 targ v(re) val={vdd/2} fall=2
+.meas tran i_e avg i(vdda_e) from=20n to=60n
+.meas tran min_ns param='t_min*1e9'
+.meas tran max_ns param='t_max*1e9'
+.meas tran coarse_step_ns param='(t_c15-t_min)/15*1e9'
+.meas tran fine_step_ps param='(t_f127-t_min)/127*1e12'
+.meas tran mid_ns param='t_e*1e9'
+.meas tran out_width_ns param='w_e*1e9'
+.meas tran i_avg_ua param='-i_e*1e6'
+.end
