@@ -4,18 +4,18 @@
 * Every PMOS mirror device is built from 3 um fingers, so that the ratios hold at every corner.
 xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 5 uA reference, wide for a low gate voltage and pin headroom
 xrcas vbp ib_ramp vssa sky130_fd_pr__res_high_po w=0.35 l=82 $ cascode gate 0.45 V below vbp, ramp source deep in saturation
-xdbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ decoupling
+xdbp vbp vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ decoupling, small enough to settle within the bias wait
 xdbc ib_ramp vdda sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ decoupling
 xriso vbp vbt vssa sky130_fd_pr__res_high_po w=0.35 l=60 $ keeps detector kicks off vbp
-xdbt vbt vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ decoupling
+xdbt vbt vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ decoupling, behind 60 kohm it settles in 50 ns
 
 * NMOS BIAS
 * The cascode gate sits one resistor drop above the sink gate, so the fold nodes follow the sink saturation voltage.
-xpn vc vbt vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.25 uA
-xrx vc nb vssa sky130_fd_pr__res_high_po w=0.35 l=140 $ about 0.18 V
-xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ one finger of the sinks
-xdbn nb vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ decoupling
-xdbv vc vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ decoupling
+xpn vc vbt vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2.5 uA, charges the sink gates within the bias wait
+xrx vc nb vssa sky130_fd_pr__res_high_po w=0.35 l=70 $ about 0.18 V
+xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two fingers of the sinks at 2.5 uA, the ratio of one finger at 1.25 uA
+xdbn nb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ decoupling
+xdbv vc vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ decoupling
 
 * HALVES
 xr vdda vssa vbp ib_ramp vbt nb vc rst r_in vref r_out vtc_half
@@ -36,7 +36,7 @@ xcap ramp vssa sky130_fd_pr__cap_mim_m3_1 w=10.79 l=10.79 $ 240 fF, about 245 fF
 xsw ramp qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset switch
 
 * DETECTOR
-xdet vdda vssa vbt nb vc ramp level out vtc_detector
+xdet vdda vssa vbt nb vc rst ramp level out vtc_detector
 
 * START LATCH
 xpo pa out vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -53,7 +53,7 @@ xwp qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 xwn qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vtc_half
 
-.subckt vtc_detector vdda vssa vbt nb vc ramp level out
+.subckt vtc_detector vdda vssa vbt nb vc rst ramp level out
 
 * PAIR AND FOLD
 * The pair drains into the sources of a folded cascode held near 0.15 V, so the lvt pair stays saturated
@@ -84,6 +84,9 @@ xcs s3 s vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xcl s3 nb vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.5 uA, flows only during the output pulse
 xip s4 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin s4 s3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xop out s4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While the bias is still off the decision stage floats high, so rst holds the output low here.
+xop op s4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, same drive as before
+xor out rst op vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xon out s4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonr out rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vtc_detector
