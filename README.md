@@ -23,7 +23,25 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-RESULTS_TABLE
+Block figures come from the project's benches run one corner at a time with `signoff sim signoff/alnar.toml BENCH --corner CORNER` on the committed circuits (schematic, with an ideal 5 uA standing in for the bias branch in block benches). The whole-circuit rows come from the CI run (`signoff run signoff/alnar.toml`), whose table is in build/signoff/alnar/spec/table.md.
+
+| Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| bias_startup, settling after pd release | at most 500 ns | 35.9 ns | 46.3 ns | 33.9 ns | bias_startup |
+| vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 0.77 ps | 2.50 ps | 1.34 ps | vtc_linearity |
+| vtc_headroom, detector tail margin | at least 0 mV | 429 mV | 137 mV | 710 mV | vtc_linearity |
+| VTC ramp slope S | 0.1 V/ns at typical | 0.100 V/ns | 0.088 V/ns | 0.115 V/ns | vtc_linearity |
+| VTC supply current, converting at 50 MHz | 135 uA budget | 125 uA | 121 uA | 132 uA | vtc_linearity |
+| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 5.67 ns | 3.24 ns | ed_range |
+| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 52.4 ns | 37.4 ns | ed_range |
+| excess-delay coarse step, fine step | 2 ns, 50 ps at typical | 2.03 ns, 50.0 ps | 2.58 ns, 64.3 ps | 1.89 ns, 45.8 ps | ed_range |
+| ed_match, f-minus-r spread over codes | at most 2 ps | 9.8 ps (unmet) | 8.1 ps (unmet) | 19.0 ps (unmet) | ed_match |
+| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.011 LSB | 0.051 LSB (unmet) | ed_noise |
+| pd_window, wrong lead/lag outcomes | 0 | 0 | 4 (unmet) | 0 | pd_window |
+| pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
+| inl, endpoint INL, five of ten seeds at typical | at most 0.1 LSB | 0.06 to 0.14 LSB (unmet) | not run yet | not run yet | array_inl |
+
+The whole-circuit rows (wake-up, conversion, active power, DC transfer and power-down current) are taken from the CI run.
 
 Each figure names the run that made it. "Schematic" means the circuit netlists of circuits/ with junction areas and estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, and everything not built yet, are listed in signoff/pending, which CI prints.
 
