@@ -4,7 +4,8 @@ Alnar mean code at three adjacent DC levels of the nine-point sweep
 .param tlevel2=2.1u
 .param tlevel3=2.4u
 .param tend=2.7u
-.param u1={1 + (3*dc_group - 3)*1.75}
+.param group={dc_group}
+.param u1={1 + (3*group - 3)*1.75}
 .param u2={u1 + 1.75}
 .param u3={u2 + 1.75}
 .param vin1={0.15 + u1/16*0.222*vdd}

@@ -37,8 +37,8 @@ xmux_n vssa tap vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * The lvt diode keeps ib_line between 0.5 V and vdda - 0.4 V at every corner. The pfet starvers take
 * their gate from a second lvt diode fed through the nfet mirror, at a higher current density.
 xbias_diode ib_line ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_mirror vbn ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_ndiode vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_mirror vbn ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 20 uA charges the starver gates within the bias wait
+xbias_ndiode vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four fingers, same density as before
 xbias_nmirror vbp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbias_pdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdecouple_n vbn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -99,8 +99,10 @@ xf_pulse f_inb f_delayed f_pulse vdda vssa tdc_sampler_nor2
 * SEQUENCER LATCHES
 xgo_set r_pulse go gob vdda vssa tdc_sampler_nor2
 xgo_reset gob end rst go vdda vssa tdc_sampler_nor3
-* An f edge counts only inside a cycle, so a late f after an over-range clamp is ignored.
-xf_set f_pulse go fseen fseenb vdda vssa tdc_sampler_aoi21
+* f counts only inside a cycle, so a late f after an over-range clamp is ignored. The f level is
+* used, not its edge pulse, because an injected pulse brings r and f together and go rises too late
+* to overlap the edge pulse.
+xf_set f_in go fseen fseenb vdda vssa tdc_sampler_aoi21
 xf_reset fseenb end rst fseen vdda vssa tdc_sampler_nor3
 xphase_set mux_out phase phaseb vdda vssa tdc_sampler_nor2
 xphase_reset phaseb end rst phase vdda vssa tdc_sampler_nor3

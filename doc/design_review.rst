@@ -20,12 +20,14 @@ that run shows today; the figures are in the README.
        and its shortest code is too long at slow_cold.
      - serious
      - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
-     - Rows ed_min and ed_max (bench ed_range) at every corner; wakeup at every corner.
+     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 3.2 to 5.7 ns and 37 to 52 ns
+       with an ideal 5 uA branch current; wakeup at every corner.
    * - R2
      - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
      - serious
      - vref 0.15 V, full scale 0.40 V at 1.8 V, n-well tied to the pair's source.
-     - Rows vtc_linearity and vtc_headroom (bench vtc_linearity) at every corner.
+     - Rows vtc_linearity and vtc_headroom (bench vtc_linearity) at every corner: met, at most
+       2.5 ps and at least 137 mV.
    * - R3
      - Full scale followed vdda and the MIM corner (0.48 V to 0.74 V).
      - serious
@@ -37,31 +39,32 @@ that run shows today; the figures are in the README.
        stalls the sequencer.
      - serious
      - Clamps in tdc_sampler: late f released from the line's end, early f releases r.
-     - Row dtc_clamps (bench dtc_tdc) at every corner; whole-loop overload run
-       (make overrange), recorded in doc/disturbances.md.
+     - Row dtc_clamps (bench dtc_tdc) at every corner: no wrong outcome; whole-loop overload run
+       (make overrange) not yet run.
    * - R5
      - A lost or extra pulse is never detected and valid stays high with frozen codes.
      - serious
      - done toggle, extra-edge flag, lock monitor, rst into every analog block, select switched only
        while its inputs are low.
-     - Row pd_extra (bench pd_window); lost-edge run (make lostedge), recorded in
-       doc/disturbances.md.
+     - Row pd_extra (bench pd_window): met at every corner; lost-edge run (make lostedge) not
+       yet run.
    * - R6
      - Wake-up starts from the pulse in flight at power-down.
      - serious
      - pd_a and rst clear ramps, line, flip-flops and excess delay; lead and lag ignored until the
        first injected pulse returns.
-     - pd asserted mid-conversion and released (make pdmid), recorded in doc/disturbances.md.
+     - pd asserted mid-conversion and released (make pdmid): not yet run.
    * - R7
      - A unit sigma of 1% misses the THD row on the worst of 10 seeds.
      - serious
      - Unit sigma/mean at most 0.5%, tap select paths included.
-     - Row inl (bench array_inl, 10 seeds, every corner); the model's thd row is not built yet.
+     - Row inl (bench array_inl, 10 seeds, every corner): unmet, up to 0.14 LSB at typical from
+       the tap-select mux; the model's thd row is not built yet.
    * - R8
      - Excess-delay jitter at 35 uA costs 0.06 to 0.08 LSB at fast_hot.
      - serious
      - Excess delay at 150 uA, width noise from .noise per corner into the model.
-     - Row ed_jitter (bench ed_noise, an estimate from .noise) at every corner.
+     - Row ed_jitter (bench ed_noise, an estimate from .noise): unmet at fast_hot, 0.051 LSB.
    * - R9
      - Line activity kicks a shared bias net while the f ramp runs.
      - serious
@@ -73,12 +76,13 @@ that run shows today; the figures are in the README.
      - serious
      - Under 1,000 MOSFETs, wake-up run ends shortly after valid, DC points in three runs of three,
        cost per cycle measured first.
-     - CPU per cycle (make cpu), recorded in doc/disturbances.md; CI wall time in the README.
+     - CPU per cycle measured in whole-circuit runs (doc/disturbances.md); the circuit has 1,193
+       MOSFETs, over the 1,000 planned; CI wall time in the README.
    * - m1
      - Select and output code could decode a bubble differently.
      - minor
      - One rule: leading ones from therm1.
-     - Row sampler_bubble at every corner; the same function in rtl/alnar_ctrl.sv.
+     - Row sampler_bubble at every corner: met; the same rule in rtl/alnar_ctrl.sv.
    * - m2
      - pd acted only through a synchroniser, so a stopped clock never powered down.
      - minor
@@ -94,7 +98,8 @@ that run shows today; the figures are in the README.
      - A binary fine section puts a 20 ps step at a carry.
      - minor
      - Both paths on one shared current, r/f difference at most 2 ps over the codes in use.
-     - Row ed_match at every corner.
+     - Row ed_match at every corner: unmet, 8 to 19 ps; swapping the r and f chains each cycle is
+       the proposed cure.
    * - m5
      - The circulating pulse is the whole DTC output, so the VTC output reaches 33 LSB.
      - minor
@@ -104,7 +109,7 @@ that run shows today; the figures are in the README.
      - A 24-cycle bias wait was shorter than the bias start-up limit.
      - minor
      - 32 cycles, bias designed for 300 ns at slow_cold.
-     - Row bias_startup at every corner.
+     - Row bias_startup at every corner: met, at most 46 ns.
    * - m7
      - Minimum-length gates on vdda leak 0.45 uA at fast_hot.
      - minor
