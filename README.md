@@ -39,7 +39,13 @@ Block figures come from the project's benches run one corner at a time with `sig
 | ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.011 LSB | 0.051 LSB (unmet) | ed_noise |
 | pd_window, wrong lead/lag outcomes | 0 | 0 | 4 (unmet) | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
-| inl, endpoint INL, five of ten seeds at typical | at most 0.1 LSB | 0.06 to 0.14 LSB (unmet) | not run yet | not run yet | array_inl |
+| inl, endpoint INL, seeds 1 to 5 at typical | at most 0.1 LSB | 0.079 to 0.144 LSB (unmet) | not finished | not finished | array_inl, from a CI run stopped after 13 minutes |
+| sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
+| dtc_clamps, wrong clamp outcomes | 0 | 0 | 1 (unmet) | 0 | dtc_tdc |
+| unit delay of the line | 250 ps at typical | 279 ps | 329 ps | 248 ps | dtc_tdc |
+| pair's fixed r/f offset | none planned | 111 ps | 354 ps | 77 ps | dtc_tdc |
+| line and sampler supply current at 50 MHz | 100 uA budget | 438 uA | 390 uA | 511 uA | dtc_tdc |
+| pd_current, vdda current in power-down, clock running | at most 2 uA | | | 4.09 uA (unmet) | powerdown (whole circuit) |
 
 The whole-circuit rows (wake-up, conversion, active power, DC transfer and power-down current) are taken from the CI run.
 
