@@ -9,6 +9,7 @@ We measured the cost of the whole circuit (1,193 MOSFETs with the kit buffers, 6
 | power-down and bias wait only, clock running | 0.5 us | 25 | 111 s (whole run) | 4.4 s |
 | bias wait and 11 acquisition trials | 1.5 us | 75 | 785 s | 10.5 s |
 | bias wait and 24 trials with pulses circulating | 2.4 us | 120 | 2,488 s | 20.7 s on average, about 32 s for a cycle with a pulse in the loop |
+| the same after the sampler and line-bias fixes | 2.4 us | 120 | 2,613 s | 21.8 s on average |
 
 A cycle with a pulse in the loop costs about 32 s, above the 20 s that the plan allows. The design review asks for devices to leave the loop before any record is shortened. The device count is 1,193 against the 1,000 planned, and the delay line and sampler hold 672 against about 450, so they are the first place to cut. No record has been shortened. The step count, not the device model, dominates: the accepted points were 25,875 in the 2.4 us run, with 9,803 rejected.
 
