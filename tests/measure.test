@@ -192,6 +192,18 @@ test phases-report {each level reports its last cycles and how long valid held} 
         [format %.1f [dict get [lindex $report 1] nominal]]
 } -result {2 0.5 16.0 17.6}
 
+test levels-ripple {kickback of a few mV on vin does not split a level} -body {
+    set vins {}
+    foreach code {4 6 8} {
+        for {set index 0} {$index < 12} {incr index} {
+            lappend vins [expr {[level_vin $code] + ($index % 2 ? 0.004 : -0.004)}]
+        }
+    }
+    set result [measure::levels [record [concat [lrepeat 12 4] [lrepeat 12 6] [lrepeat 12 8]] \
+        [lrepeat 36 1] 20e-9 $vins] 3]
+    format %.2f [dict get $result code_error_lsb]
+} -result 0.00
+
 test levels-invalid {a level that holds an invalid cycle fails} -body {
     set vins [concat [lrepeat 10 [level_vin 4]] [lrepeat 10 [level_vin 6]] [lrepeat 10 [level_vin 8]]]
     measure::levels [record [lrepeat 30 5] [lreplace [lrepeat 30 1] 15 15 0] 20e-9 $vins] 3

@@ -182,18 +182,19 @@ proc measure::wakeup {cycles release {span 16}} {
         settled_code $settled]
 }
 
-# Runs of rows with one vin, in order.
-proc measure::runs {cycles} {
+# Runs of rows with one vin, in order. The input node carries kickback from the VTC, so a new level
+# starts only when vin moves by more than `tolerance` volts from the first row of the run.
+proc measure::runs {cycles {tolerance 0.01}} {
     set runs {}
     set run {}
     set level {}
     foreach cycle $cycles {
-        set vin [format %.4f [dict get $cycle vin]]
-        if {$vin ne $level && [llength $run]} {
+        set vin [dict get $cycle vin]
+        if {[llength $run] && abs($vin - $level) > $tolerance} {
             lappend runs $run
             set run {}
         }
-        set level $vin
+        if {![llength $run]} {set level $vin}
         lappend run $cycle
     }
     if {[llength $run]} {lappend runs $run}

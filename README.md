@@ -47,7 +47,7 @@ Block figures come from the project's benches run one corner at a time with `sig
 | line and sampler supply current at 50 MHz | 100 uA budget | 438 uA | 390 uA | 511 uA | dtc_tdc |
 | pd_current, vdda current in power-down, clock running | at most 2 uA | | | 4.09 uA (unmet) | powerdown (whole circuit) |
 
-The whole-circuit rows (wake-up, conversion, active power, DC transfer and power-down current) are taken from the CI run.
+The whole circuit does not convert yet. In the wake-up run at typical (`signoff sim signoff/alnar.toml wakeup --corner typical`, 2.94 us) the bias, the line and the acquisition trials work, but done does not toggle when a returned pulse passes the sampler, so the logic judges every trial late and valid never rises (doc/failures/done-toggle-on-return.md). The three agreement runs at typical show the same, with valid low through every DC level. The wake-up, conversion, active power and DC transfer rows are therefore unmet and pending, and no whole-circuit figure is claimed. Each cycle with a pulse in the loop costs about 32 s of CPU (doc/disturbances.md).
 
 Each figure names the run that made it. "Schematic" means the circuit netlists of circuits/ with junction areas and estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, and everything not built yet, are listed in signoff/pending, which CI prints.
 
