@@ -61,7 +61,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
+CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. A complete CI run has not been timed yet; from the measured cost of each bench we estimate 80 to 100 minutes on 8 cores, most of it in the six whole-circuit runs and the 30 array_inl seeds. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
 
 ## Tools
 
