@@ -43,7 +43,7 @@ cw_therm14 therm14 0 10f
 cw_therm15 therm15 0 10f
 cw_therm16 therm16 0 10f
 
-.tran 5p 210n
+.tran 20p 210n
 
 * MEASUREMENTS
 .meas tran win0 trig v(r_in) val={vddd/2} rise=1 td=9.000n targ v(f_in) val={vddd/2} rise=1 td=9.000n

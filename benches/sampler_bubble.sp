@@ -86,7 +86,7 @@ cw_therm14 therm14 0 10f
 cw_therm15 therm15 0 10f
 cw_therm16 therm16 0 10f
 
-.tran 5p 90n
+.tran 20p 90n
 
 * CHECKS
 .meas tran th1 find v(therm1) at=29.000n

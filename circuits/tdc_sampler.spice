@@ -72,14 +72,14 @@ xm_p1 m_p done vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xm_p2 master phase m_p vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_n2 master phaseb m_n vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_n1 m_n done vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_p1 s_p master vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_p2 slave phaseb s_p vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs_p1 s_p master vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the rise of slave fights the keeper's nfet: a two-pfet stack needs 2 um
+xs_p2 slave phaseb s_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_n2 slave phase s_n vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs_n1 s_n master vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xout_p done slave vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_n done slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkeep_p slave done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeep_n slave done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_p slave done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds slave high between toggles; the two-nfet stack overpowers it
+xkeep_n slave done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: an nfet of 0.42/1 held slave low against the pfet stack
 xreset slave rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tdc_sampler_toggle
 
@@ -87,14 +87,15 @@ xreset slave rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 +  tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 done
 
-* EDGE DETECTORS
-* A rise of r_in or f_in gives a pulse as long as one slow inverter, so a wide input pulse never sets a latch twice.
+* EDGE DETECTOR
+* A rise of r_in gives a pulse as long as one slow inverter, so a wide input pulse never sets go twice.
+* The pulse must outlast the go latch's own loop at fast_hot (with l=0.6 it was about 60 ps and go
+* stopped at 0.7 V) and end before the cycle's end resets go (3 ns at the fastest).
 xr_inv r_in r_inb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
-xr_delay r_inb r_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.6
+xr_delay r_inb r_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=1.5
 xr_pulse r_inb r_delayed r_pulse vdda vssa tdc_sampler_nor2
+* f is taken by level (below); this inverter only gives f_in the same load as r_in.
 xf_inv f_in f_inb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
-xf_delay f_inb f_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.6
-xf_pulse f_inb f_delayed f_pulse vdda vssa tdc_sampler_nor2
 
 * SEQUENCER LATCHES
 xgo_set r_pulse go gob vdda vssa tdc_sampler_nor2

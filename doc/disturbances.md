@@ -13,6 +13,19 @@ We measured the cost of the whole circuit (1,193 MOSFETs with the kit buffers, 6
 
 A cycle with a pulse in the loop costs about 32 s, above the 20 s that the plan allows. The design review asks for devices to leave the loop before any record is shortened. The device count is 1,193 against the 1,000 planned, and the delay line and sampler hold 672 against about 450, so they are the first place to cut. No record has been shortened. The step count, not the device model, dominates: the accepted points were 25,875 in the 2.4 us run, with 9,803 rejected.
 
+After the done-toggle fix the loop runs through the whole search. A diagnostic copy of the agreement deck at typical (DC level 6.25 LSB, bias wait shortened to 8 cycles, 1.2 us, 47 cycles with pulses) took 1,131 s: 118,856 Newton iterations at 9.5 ms each, of which 6.3 ms is loading the device models, and 28,944 time points, 8,353 of them rejected.
+
+Simulator settings tried on a 0.5 us copy of the same deck, to cut the cost without touching the circuit:
+
+| Setting | Transient analysis time | Result |
+|---|---|---|
+| defaults (trapezoidal, reltol 1e-3) | 291 s | reference |
+| `.option method=gear` | 400 s | slower |
+| `.option reltol=2e-3` | 236 s | 19% faster, looser accuracy; not adopted |
+| `.option bypass=1` | 187 s | wrong: the phase detector's f stayed high for 40 ns and lead and lag rose together |
+
+None is adopted. Block benches that capped the step at 5 ps (dtc_tdc, sampler_bubble) now cap it at 20 ps, as array_inl does: with the step left entirely to the simulator (100 ps cap), the line's full-scale delay moved by 46 ps out of 4.5 ns, too much for the INL, while at 20 ps dtc_tdc took 131 s at typical against 447 s at 5 ps, with the unit delay within 0.3 ps (278.8 against 278.5 ps).
+
 The wakeup bench simulates 2.94 us and each agreement run 2.7 us, so each costs roughly 40 to 60 minutes of CPU, and CI runs them in parallel.
 
 ## Disturbance runs
