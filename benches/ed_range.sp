@@ -10,7 +10,9 @@ rhi hi_s hi 500
 
 * PULSES
 * A single pulse for the range instances, and 50 MHz with a 2 ns width for the
-* current, at coarse 5 and fine 64 (about 17 ns, just above the typical lock range).
+* current, at coarse 3 and fine 64 (about 13 ns at typical). The delay must stay under
+* the 20 ns period at every corner: at coarse 5 it passed 20 ns at slow_cold and the
+* second pulse never came out.
 vr r_s 0 pulse(0 {vdd} 2n 100p 100p 1n 100n)
 vf f_s 0 pulse(0 {vdd} 4n 100p 100p 1n 100n)
 rr r_s r_in 500
@@ -33,7 +35,7 @@ xa vdda 0 ib_a 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
 xb vdda 0 ib_b 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
 xc vdda 0 ib_c 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
 xd vdda 0 ib_d 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
-xe vdda_e 0 ib_e 0 r2_in f2_in lo hi lo hi hi hi lo lo lo lo lo re fe excess_delay
+xe vdda_e 0 ib_e 0 r2_in f2_in lo lo hi hi hi hi lo lo lo lo lo re fe excess_delay
 
 * LOADS
 xla ra 0 0 vdda vdda la sky130_fd_sc_hd__inv_1

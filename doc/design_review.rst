@@ -21,7 +21,8 @@ that run shows today; the figures are in the README.
      - serious
      - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
      - Rows ed_min and ed_max (bench ed_range) at every corner: met, 3.2 to 5.7 ns and 37 to 52 ns
-       with an ideal 5 uA branch current; wakeup at every corner.
+       with an ideal 5 uA branch current. Row wakeup: the search finds a code at every corner, but
+       at slow_cold only at its second pass (valid 2.40 us after release, unmet).
    * - R2
      - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
      - serious
@@ -32,8 +33,9 @@ that run shows today; the figures are in the README.
      - Full scale followed vdda and the MIM corner (0.48 V to 0.74 V).
      - serious
      - Unit load mostly MIM, full scale ratiometric to vdda, guaranteed range 1 to 15 LSB.
-     - Row conversion at every corner; the unit delay (bench dtc_tdc) and ramp slope (bench
-       vtc_linearity) printed at every corner.
+     - Row conversion at every corner: unmet, 1.38 LSB at typical and 2.44 LSB at fast_hot, from a
+       unit delay of 279 ps at typical against the 250 ps that the ramp slope assumes (bench
+       dtc_tdc); no code window at slow_cold.
    * - R4
      - An over-range input widens the pulse until the DTC and TDC phases collide; a negative width
        stalls the sequencer.
@@ -58,8 +60,9 @@ that run shows today; the figures are in the README.
      - A unit sigma of 1% misses the THD row on the worst of 10 seeds.
      - serious
      - Unit sigma/mean at most 0.5%, tap select paths included.
-     - Row inl (bench array_inl, 10 seeds, every corner): unmet, up to 0.14 LSB at typical from
-       the tap-select mux; the model's thd row is not built yet.
+     - Row inl (bench array_inl, 10 seeds, every corner): met at typical and fast_hot (at most
+       0.082 and 0.070 LSB), unmet at slow_cold (up to 0.117 LSB, 4 seeds of 10 above 0.1); the
+       model's thd row is not built yet.
    * - R8
      - Excess-delay jitter at 35 uA costs 0.06 to 0.08 LSB at fast_hot.
      - serious
@@ -76,8 +79,8 @@ that run shows today; the figures are in the README.
      - serious
      - Under 1,000 MOSFETs, wake-up run ends shortly after valid, DC points in three runs of three,
        cost per cycle measured first.
-     - CPU per cycle measured in whole-circuit runs (doc/disturbances.md); the circuit has 1,193
-       MOSFETs, over the 1,000 planned; CI wall time in the README.
+     - CPU per cycle measured in whole-circuit runs (doc/disturbances.md); the circuit has 1,256
+       MOSFETs with the kit buffers (1,144 in the six blocks), over the 1,000 planned; a whole CI run took 97 minutes on 8 cores.
    * - m1
      - Select and output code could decode a bubble differently.
      - minor
@@ -127,7 +130,8 @@ that run shows today; the figures are in the README.
      - serious
      - One pulse per trial, judged against the first clock edge after its launch (done must toggle
        before the judging edge).
-     - Fixed in rtl/alnar_ctrl.sv; plant case slow-double-edge in tests/rtl.test.
+     - Fixed in rtl/alnar_ctrl.sv; plant case slow-double-edge in tests/rtl.test. On transistors
+       the search locks and valid rises at every corner (bench wakeup).
    * - C3
      - From an unknown starting level, 7 fine bits cannot hold the input swing plus a coarse step.
      - serious

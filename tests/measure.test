@@ -155,9 +155,11 @@ test wakeup-never-valid {no valid is an error, not a zero} -body {
     measure::wakeup [record [lrepeat 40 8] [lrepeat 40 0]] 0
 } -returnCodes error -match glob -result {*never rises*}
 
-test wakeup-short {a record that ends too soon after valid fails} -body {
-    measure::wakeup [record [lrepeat 40 8] [concat [lrepeat 20 0] [lrepeat 20 1]]] 0
-} -returnCodes error -match glob -result {*need 32*}
+test wakeup-short {valid too late for the code windows gives t_valid and no code figure} -body {
+    set result [measure::wakeup [record [lrepeat 40 8] [concat [lrepeat 20 0] [lrepeat 20 1]]] 0]
+    list [format %.3f [dict get $result t_valid_us]] [dict exists $result code_step_lsb] \
+        [dict exists $result code_error_lsb] [string match {*need 32*} [dict get $result missing]]
+} -result {0.400 0 0 1}
 
 proc level_vin {code} {expr {0.15 + $code / 16.0 * 0.222 * 1.8}}
 

@@ -22,11 +22,21 @@ if {[catch {
             # Power counts only while the loop converts through the whole power window.
             set window [lrange [measure::column $cycles valid] end-31 end]
             if {[llength $window] < 32 || [lsearch $window 0] >= 0} {
-                error "measure: not converting over the power window"
+                dict lappend result missing "not converting over the power window"
+            } else {
+                set current [expr {-[measure::require $figures bench_i_active]}]
+                dict set result p_active_mw [expr {$current * [lindex $rows end 9] * 1e3}]
             }
-            set current [expr {-[measure::require $figures bench_i_active]}]
-            dict set result p_active_mw [expr {$current * [lindex $rows end 9] * 1e3}]
-            set names {t_valid_us code_step_lsb code_error_lsb settled_code p_active_mw}
+
+            # A figure that cannot be measured is left out, so that its rows fail, and the reason
+            # goes to stderr; valid that never rises is an error above.
+            if {[dict exists $result missing]} {
+                puts stderr "measure: [join [dict get $result missing] {; }]; only the figures printed were measured"
+            }
+            set names {}
+            foreach name {t_valid_us code_step_lsb code_error_lsb settled_code p_active_mw} {
+                if {[dict exists $result $name]} {lappend names $name}
+            }
         }
         levels {
             set result [measure::levels $cycles 3]

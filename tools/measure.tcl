@@ -156,7 +156,8 @@ proc measure::check_spacing {cycles period} {
     }
 }
 
-# Wake-up: the window after valid and the settled window at the end are each `span` cycles.
+# Wake-up: the window after valid and the settled window at the end are each `span` cycles. When
+# valid rises too late for both windows, only t_valid_us is returned, with the reason under missing.
 proc measure::wakeup {cycles release {span 16}} {
     set after_release {}
     foreach cycle $cycles {
@@ -167,16 +168,18 @@ proc measure::wakeup {cycles release {span 16}} {
     if {$first < 0} {
         error "measure: valid never rises to stay"
     }
+    set t_valid [expr {([dict get [lindex $after_release $first] time] - $release) * 1e6}]
     set count [expr {[llength $valids] - $first}]
     if {$count < 2 * $span} {
-        error "measure: only $count valid cycles, need [expr {2 * $span}]"
+        return [dict create t_valid_us $t_valid \
+            missing [list "only $count valid cycles, need [expr {2 * $span}] for the code windows"]]
     }
     set codes [column $after_release code]
     set after [mean [lrange $codes $first [expr {$first + $span - 1}]]]
     set settled [mean [lrange $codes end-[expr {$span - 1}] end]]
     set nominal [mean [lrange [column $after_release nominal] end-[expr {$span - 1}] end]]
     return [dict create \
-        t_valid_us [expr {([dict get [lindex $after_release $first] time] - $release) * 1e6}] \
+        t_valid_us $t_valid \
         code_step_lsb [expr {abs($after - $settled)}] \
         code_error_lsb [expr {abs($settled - $nominal)}] \
         settled_code $settled]

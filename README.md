@@ -23,33 +23,37 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Block figures come from the project's benches run one corner at a time with `signoff sim signoff/alnar.toml BENCH --corner CORNER` on the committed circuits (schematic, with an ideal 5 uA standing in for the bias branch in block benches). The whole-circuit rows come from the CI run (`signoff run signoff/alnar.toml`), whose table is in build/signoff/alnar/spec/table.md.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 1a35ada (2026-12-20, 8 cores, 97 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet; block benches use an ideal 5 uA branch current). The exceptions are marked: the ed_range figures come from `signoff sim signoff/alnar.toml ed_range --corner CORNER` after that run, on the bench as committed now, and the row verdicts of the wake-up code windows at slow_cold from tools/codes.tcl rerun on that run's record. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
+| wakeup, pd release to valid | at most 2 us | 1.72 us | 2.40 us (unmet) | 1.72 us | wakeup (whole circuit, mid-scale DC) |
+| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB | no window (unmet) | 0.06 LSB | wakeup |
+| conversion, settled code against nominal | at most 2 LSB | 1.38 LSB (code 6.63 for 8) | no window (unmet) | 2.44 LSB (unmet) | wakeup |
+| active_power, vdda while converting | at most 1 mW | 1.22 mW (unmet) | | | wakeup |
+| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | 1.00, 1.55, 2.09 LSB by group (unmet) | | | agreement, dc_group 1 to 3 |
+| mean codes of the nine levels | 1, 2.75 ... 15 LSB | 0.4, 2.0, 3.5, 5.2, 6.7, 8.2, 9.7, 11.2, 12.9 | | | agreement |
+| pd_current, vdda in power-down, clock running | at most 2 uA | | | 4.05 uA (unmet) | powerdown (whole circuit) |
 | bias_startup, settling after pd release | at most 500 ns | 35.9 ns | 46.3 ns | 33.9 ns | bias_startup |
+| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.053 to 0.082 LSB | 0.060 to 0.117 LSB (unmet) | 0.042 to 0.070 LSB | array_inl |
 | vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 0.77 ps | 2.50 ps | 1.34 ps | vtc_linearity |
 | vtc_headroom, detector tail margin | at least 0 mV | 429 mV | 137 mV | 710 mV | vtc_linearity |
 | VTC ramp slope S | 0.1 V/ns at typical | 0.100 V/ns | 0.088 V/ns | 0.115 V/ns | vtc_linearity |
-| VTC supply current, converting at 50 MHz | 135 uA budget | 125 uA | 121 uA | 132 uA | vtc_linearity |
-| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 5.67 ns | 3.24 ns | ed_range |
-| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 52.4 ns | 37.4 ns | ed_range |
-| excess-delay coarse step, fine step | 2 ns, 50 ps at typical | 2.03 ns, 50.0 ps | 2.58 ns, 64.3 ps | 1.89 ns, 45.8 ps | ed_range |
-| ed_match, f-minus-r spread over codes | at most 2 ps | 9.8 ps (unmet) | 8.1 ps (unmet) | 19.0 ps (unmet) | ed_match |
+| VTC supply current at 50 MHz | 135 uA budget | 125 uA | 121 uA | 132 uA | vtc_linearity |
+| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 5.67 ns | 3.24 ns | ed_range (after the CI run) |
+| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 52.4 ns | 37.4 ns | ed_range (after the CI run) |
+| excess-delay coarse step, fine step | 2 ns, 50 ps at typical | 2.03 ns, 50.0 ps | 2.58 ns, 64.3 ps | 1.89 ns, 45.8 ps | ed_range (after the CI run) |
+| ed_match, f-minus-r spread over codes | at most 2 ps | 11.5 ps (unmet) | 8.1 ps (unmet) | 15.2 ps (unmet) | ed_match |
 | ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.011 LSB | 0.051 LSB (unmet) | ed_noise |
 | pd_window, wrong lead/lag outcomes | 0 | 0 | 4 (unmet) | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
-| inl, endpoint INL, seeds 1 to 5 at typical | at most 0.1 LSB | 0.079 to 0.144 LSB (unmet) | not finished | not finished | array_inl, from a CI run stopped after 13 minutes |
 | sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
 | dtc_clamps, wrong clamp outcomes | 0 | 0 | 1 (unmet) | 0 | dtc_tdc |
-| unit delay of the line | 250 ps at typical | 279 ps | 329 ps | 248 ps | dtc_tdc |
-| pair's fixed r/f offset | none planned | 111 ps | 354 ps | 77 ps | dtc_tdc |
-| line and sampler supply current at 50 MHz | 100 uA budget | 438 uA | 390 uA | 511 uA | dtc_tdc |
-| pd_current, vdda current in power-down, clock running | at most 2 uA | | | 4.09 uA (unmet) | powerdown (whole circuit) |
+| unit delay of the line | 250 ps at typical | 279 ps | 330 ps | 248 ps | dtc_tdc |
+| pair's fixed r/f offset | none planned | 120 ps | 349 ps | 49 ps | dtc_tdc |
+| line and sampler supply current at 50 MHz | 100 uA budget | 431 uA | 386 uA | 510 uA | dtc_tdc |
 
-The whole circuit does not convert yet. In the wake-up run at typical (`signoff sim signoff/alnar.toml wakeup --corner typical`, 2.94 us) the bias, the line and the acquisition trials work, but done does not toggle when a returned pulse passes the sampler, so the logic judges every trial late and valid never rises (doc/failures/done-toggle-on-return.md). The three agreement runs at typical show the same, with valid low through every DC level. The wake-up, conversion, active power and DC transfer rows are therefore unmet and pending, and no whole-circuit figure is claimed. Each cycle with a pulse in the loop costs about 32 s of CPU (doc/disturbances.md).
-
-Each figure names the run that made it. "Schematic" means the circuit netlists of circuits/ with junction areas and estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, and everything not built yet, are listed in signoff/pending, which CI prints.
+The whole circuit converts. From power-down it runs the bias wait, the coarse and fine search and 16 closed-loop cycles, and valid rises 1.72 us after pd falls at typical and fast_hot; the mean code over the 16 cycles after valid is within 0.06 LSB of the settled mean. At slow_cold valid rises 2.40 us after release, one whole search later, too late for the 2 us limit and for the bench's code windows. The codes are low by a gain error: the line's unit delay is 279 ps at typical where the ramp slope assumes 250 ps, so the codes follow a slope of 0.89 (doc/failures/dc-transfer-gain.md). In a diagnostic copy of the agreement deck at typical, the f edge swung about the clock edge by up to 2.4 ns for some 40 cycles after the loop closed, because the searched code starts the loop about nine fine steps off (doc/failures/loop-trial-offset.md); the codes and valid held through it. A cycle with a pulse in the loop costs about 20 s of CPU with few other runs and 35 to 40 s with eight side by side (doc/disturbances.md).
 
 ## Commands
 
@@ -61,7 +65,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. A complete CI run has not been timed yet; from the measured cost of each bench we estimate 80 to 100 minutes on 8 cores, most of it in the six whole-circuit runs and the 30 array_inl seeds. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
+CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit 1a35ada took 97 minutes on 8 cores: the three agreement runs took about 70 minutes each, and the three wake-up runs, which signoff starts only after the 30 array_inl seeds, about 70 minutes more. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
 
 ## Tools
 

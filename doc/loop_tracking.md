@@ -57,4 +57,4 @@ Each trial injects one pulse and judges it against the first clock edge after th
 | (rising edge) | the edge the return must meet |
 | JUDGE | late if done has not toggled again or lag is set; the trial bit is kept only when not late; rst high clears the pulse |
 
-The search takes the coarse bits first with the fine code at 64, then the seven fine bits, in 11 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 86 cycles (1.72 us) after pd falls. A search that ends with the fine code at either end restarts, and so does tracking that reaches either end. The behavioural plant in tests/rtl checks this at the plan's corner scalings from 1 to 15 LSB.
+The search takes the coarse bits first with the fine code at 64, then the seven fine bits, in 11 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 86 cycles (1.72 us) after pd falls. A search that ends with the fine code at either end restarts, and so does tracking that reaches either end. The behavioural plant in tests/rtl checks this at the plan's corner scalings from 1 to 15 LSB. On transistors (bench wakeup, mid-scale DC, CI run of commit 1a35ada) valid rose 1.72 us after pd fell at typical and fast_hot, as counted here, and 2.40 us at slow_cold, one search later.
