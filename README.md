@@ -23,7 +23,7 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 1a35ada (2026-12-20, 8 cores, 97 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet; block benches use an ideal 5 uA branch current). The exceptions are marked: the ed_range figures come from `signoff sim signoff/alnar.toml ed_range --corner CORNER` after that run, on the bench as committed now, and the row verdicts of the wake-up code windows at slow_cold from tools/codes.tcl rerun on that run's record. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 1a35ada (2026-12-20, 8 cores, 97 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet; block benches use an ideal 5 uA branch current). The exceptions are marked: the ed_range figures come from `signoff sim signoff/alnar.toml ed_range --corner CORNER` after that run, on the bench as committed now, and the slow_cold wake-up time, from tools/codes.tcl as committed now, rerun on that run's record (the run's own post script stopped on the short record without printing it). Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
