@@ -65,7 +65,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit 1a35ada took 97 minutes on 8 cores: the three agreement runs took about 70 minutes each, and the three wake-up runs, which signoff starts only after the 30 array_inl seeds, about 70 minutes more. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
+CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit 1a35ada took 97 minutes on 8 cores: the three agreement runs took about 70 minutes each, and the three wake-up runs, which signoff starts only after the 30 array_inl seeds, about 70 minutes more. A second clean-clone run, of commit ddc277a, took 76 minutes and ended SIGNOFF OPEN (every failing row on the pending list), 3 passed and 0 failed. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
 
 ## Tools
 
