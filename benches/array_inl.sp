@@ -6,7 +6,7 @@ ibias ib_line 0 5u
 * STIMULUS
 * A warm-up cycle at 10 ns holds code 0, then cycle k holds code k: r at 30 ns + k x 20 ns and f 1 ns
 * later, through 500 ohm and kit buffers. The mux's first evaluation after the operating point is
-* 24 ps slower than any later one at typical, so no code is measured on it.
+* 24 ps slower than the same code one cycle later at typical, so no code is measured on it.
 vr r_src 0 pwl(0 0 10.0000n 0 10.1000n {vddd} 12.0000n {vddd} 12.1000n 0 30.0000n 0 30.1000n {vddd} 32.0000n {vddd} 32.1000n 0 50.0000n 0 50.1000n {vddd} 52.0000n {vddd} 52.1000n 0 70.0000n 0 70.1000n {vddd} 72.0000n {vddd} 72.1000n 0 90.0000n 0 90.1000n {vddd} 92.0000n {vddd} 92.1000n 0 110.0000n 0 110.1000n {vddd} 112.0000n {vddd} 112.1000n 0 130.0000n 0 130.1000n {vddd} 132.0000n {vddd} 132.1000n 0 150.0000n 0 150.1000n {vddd} 152.0000n {vddd} 152.1000n 0 170.0000n 0 170.1000n {vddd} 172.0000n {vddd} 172.1000n 0 190.0000n 0 190.1000n {vddd} 192.0000n {vddd} 192.1000n 0 210.0000n 0 210.1000n {vddd} 212.0000n {vddd} 212.1000n 0 230.0000n 0 230.1000n {vddd} 232.0000n {vddd} 232.1000n 0 250.0000n 0 250.1000n {vddd} 252.0000n {vddd} 252.1000n 0 270.0000n 0 270.1000n {vddd} 272.0000n {vddd} 272.1000n 0 290.0000n 0 290.1000n {vddd} 292.0000n {vddd} 292.1000n 0 310.0000n 0 310.1000n {vddd} 312.0000n {vddd} 312.1000n 0 330.0000n 0 330.1000n {vddd} 332.0000n {vddd} 332.1000n 0 350.0000n 0 350.1000n {vddd} 352.0000n {vddd} 352.1000n 0)
 vf f_src 0 pwl(0 0 11.0000n 0 11.1000n {vddd} 13.0000n {vddd} 13.1000n 0 31.0000n 0 31.1000n {vddd} 33.0000n {vddd} 33.1000n 0 51.0000n 0 51.1000n {vddd} 53.0000n {vddd} 53.1000n 0 71.0000n 0 71.1000n {vddd} 73.0000n {vddd} 73.1000n 0 91.0000n 0 91.1000n {vddd} 93.0000n {vddd} 93.1000n 0 111.0000n 0 111.1000n {vddd} 113.0000n {vddd} 113.1000n 0 131.0000n 0 131.1000n {vddd} 133.0000n {vddd} 133.1000n 0 151.0000n 0 151.1000n {vddd} 153.0000n {vddd} 153.1000n 0 171.0000n 0 171.1000n {vddd} 173.0000n {vddd} 173.1000n 0 191.0000n 0 191.1000n {vddd} 193.0000n {vddd} 193.1000n 0 211.0000n 0 211.1000n {vddd} 213.0000n {vddd} 213.1000n 0 231.0000n 0 231.1000n {vddd} 233.0000n {vddd} 233.1000n 0 251.0000n 0 251.1000n {vddd} 253.0000n {vddd} 253.1000n 0 271.0000n 0 271.1000n {vddd} 273.0000n {vddd} 273.1000n 0 291.0000n 0 291.1000n {vddd} 293.0000n {vddd} 293.1000n 0 311.0000n 0 311.1000n {vddd} 313.0000n {vddd} 313.1000n 0 331.0000n 0 331.1000n {vddd} 333.0000n {vddd} 333.1000n 0 351.0000n 0 351.1000n {vddd} 353.0000n {vddd} 353.1000n 0)
 vrst rst_src 0 pwl(0 {vddd} 4n {vddd} 4.1n 0)
