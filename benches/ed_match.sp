@@ -37,7 +37,7 @@ vf f_s 0 pwl(0 0 10n 0 10.1n {vdd} 11.1n {vdd} 11.2n 0 27.74n 0 27.84n {vdd} 28.
 rf f_s f_in 500
 
 * DEVICE UNDER TEST
-xd vdda 0 ib 0 r_in f_in c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_out f_out excess_delay
+xd vdda 0 ib 0 0 r_in f_in c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_out f_out excess_delay
 xlr r_out 0 0 vdda vdda nr sky130_fd_sc_hd__inv_1
 xlf f_out 0 0 vdda vdda nf sky130_fd_sc_hd__inv_1
 cw_r r_out 0 10f

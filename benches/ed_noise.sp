@@ -24,7 +24,7 @@ xrb ys 0 0 sky130_fd_pr__res_high_po w=1 l=316.2
 cquiet vbn 0 1u
 
 * The block itself is placed idle, so that its stage subcircuit is available here
-xidle vdda 0 ib_idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
+xidle vdda 0 ib_idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
 
 * RAMP SOURCE AT THE TRIP POINT
 xa vdda 0 vbn vdda vdda ra za qa excess_delay_stage

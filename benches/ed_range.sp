@@ -31,11 +31,11 @@ ie ib_e 0 5u
 
 * DEVICES UNDER TEST
 *                          c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0
-xa vdda 0 ib_a 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
-xb vdda 0 ib_b 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
-xc vdda 0 ib_c 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
-xd vdda 0 ib_d 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
-xe vdda_e 0 ib_e 0 r2_in f2_in lo lo hi hi hi hi lo lo lo lo lo re fe excess_delay
+xa vdda 0 ib_a 0 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
+xb vdda 0 ib_b 0 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
+xc vdda 0 ib_c 0 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
+xd vdda 0 ib_d 0 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
+xe vdda_e 0 ib_e 0 0 r2_in f2_in lo lo hi hi hi hi lo lo lo lo lo re fe excess_delay
 
 * LOADS
 xla ra 0 0 vdda vdda la sky130_fd_sc_hd__inv_1

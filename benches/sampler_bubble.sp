@@ -59,7 +59,7 @@ vlevel16 level16 0 pwl(0 {vdd} 55.000n {vdd} 55.100n {vdd})
 sforce16 level16 xsampler.state16 force 0 force_switch
 
 * PAIR
-xline vdda 0 ib_line rst clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out delay_array
+xline vdda 0 ib_line rst 0 clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out delay_array
 xsampler vdda 0 rst r_in f_in r_out f_out clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + line_end replica_in replica_out therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 done tdc_sampler
 

@@ -47,15 +47,15 @@ xbuffer_valid l_valid vssd vssd vddd vddd valid sky130_fd_sc_hd__buf_2
 
 * ANALOG LOOP
 xbias vdda vssa pd_a ib_ramp ib_line ib_ed bias
-xvtc vdda vssa ib_ramp rst r_excess f_excess vin vref r_vtc f_vtc vtc
+xvtc vdda vssa ib_ramp rst pd_a r_excess f_excess vin vref r_vtc f_vtc vtc
 xphase vdda vssa rst clk_buffered acq r_vtc f_vtc r_phase f_phase lead lag extra phase_detector
-xline vdda vssa ib_line rst clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+xline vdda vssa ib_line rst pd_a clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out delay_array
 xsampler vdda vssa rst r_phase f_phase r_sampler f_sampler clear line_in tap0 tap1 tap2 tap3 tap4
 + tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 done tdc_sampler
-xexcess vdda vssa ib_ed rst r_sampler f_sampler c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_excess f_excess
+xexcess vdda vssa ib_ed rst pd_a r_sampler f_sampler c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_excess f_excess
 + excess_delay
 
 * WIRE ESTIMATES

@@ -30,7 +30,7 @@ xflop_n vssa tap vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xmux_n vssa tap vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends delay_array_load
 
-.subckt delay_array vdda vssa ib_line rst clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9
+.subckt delay_array vdda vssa ib_line rst pd_a clear line_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9
 + tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 
 * BIAS

@@ -1,4 +1,4 @@
-.subckt vtc vdda vssa ib_ramp rst r_in f_in vin vref r_out f_out
+.subckt vtc vdda vssa ib_ramp rst pd_a r_in f_in vin vref r_out f_out
 
 * PMOS BIAS
 * Every PMOS mirror device is built from 3 um fingers, so that the ratios hold at every corner.
