@@ -3,7 +3,7 @@ CONFIG := signoff/alnar.toml
 BUILD := build
 RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 
-.PHONY: all rtl test signoff convert disturbances overrange lostedge pdmid cpu clean
+.PHONY: all rtl test signoff convert disturbances overrange lostedge pdmid crossed cpu clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ disturbances: overrange lostedge pdmid
 
 overrange lostedge pdmid: rtl
 	$(SIGNOFF) sim benches/disturbances.toml $@ --corner typical | tee $(BUILD)/$@.txt
+
+# CROSSED CORNERS, recorded in doc/crossed_corners.md
+CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range
+
+crossed: rtl
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt
 
 # CPU cost of the whole circuit, from ngspice's own accounting in the wake-up run
 cpu: convert

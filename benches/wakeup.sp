@@ -40,11 +40,13 @@ cvalid valid 0 10f
 .meas tran bench_release when v(pd)={vddd/2} fall=1
 .meas tran bench_i_active avg i(vdda) from={tend-32*tperiod} to={tend}
 
-* One row a clock period, 5 ns after the outputs change on the falling edge. The quit keeps batch
-* mode from running the transient a second time, which d_cosim cannot do.
+* f at the phase detector and the clock go out at every time point, for the arrival after valid;
+* the codes, one row a clock period, 5 ns after the outputs change on the falling edge. The quit
+* keeps batch mode from running the transient a second time, which d_cosim cannot do.
 .control
 set wr_singlescale
 run
+wrdata edges.txt v(xadc.f_vtc) v(xadc.clk_buffered)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
 wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
 rusage all

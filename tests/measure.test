@@ -161,6 +161,41 @@ test wakeup-short {valid too late for the code windows gives t_valid and no code
         [dict exists $result code_error_lsb] [string match {*need 32*} [dict get $result missing]]
 } -result {0.400 0 0 1}
 
+# F ARRIVAL
+test edges-known {a rising crossing is interpolated between points and a falling one is skipped} -body {
+    set rows {{0 0 0} {1e-9 1.8 0} {2e-9 0 0} {3e-9 0.9 0} {4e-9 1.8 0}}
+    lmap edge [measure::rising_edges $rows 1 0.9] {format %.3g $edge}
+} -result {5e-10 3e-09}
+
+test edges-column {a row short of the column asked for fails} -body {
+    measure::rising_edges {{0 0} {1e-9 1.8}} 2 0.9
+} -returnCodes error -match glob -result {*column 2*}
+
+test arrivals-known {f 0.3 ns late and 0.4 ns early against 20 ns clock edges} -body {
+    set offsets [measure::arrivals {20.3e-9 39.6e-9} {0 20e-9 40e-9 60e-9} 0]
+    list {*}[lmap offset $offsets {format %.3f [expr {$offset * 1e9}]}] \
+        [format %.3f [expr {[measure::largest_magnitude $offsets] * 1e9}]]
+} -result {0.300 -0.400 0.400}
+
+test arrivals-worst-both-orders {the larger arrival wins whichever edge holds it} -body {
+    set early [measure::largest_magnitude [measure::arrivals {20.9e-9 40.2e-9} {0 20e-9 40e-9} 0]]
+    set late [measure::largest_magnitude [measure::arrivals {20.2e-9 40.9e-9} {0 20e-9 40e-9} 0]]
+    list [format %.3f [expr {$early * 1e9}]] [format %.3f [expr {$late * 1e9}]]
+} -result {0.900 0.900}
+
+test arrivals-start {edges before the start do not count} -body {
+    set offsets [measure::arrivals {22e-9 40.1e-9} {0 20e-9 40e-9} 30e-9]
+    format %.3f [expr {[measure::largest_magnitude $offsets] * 1e9}]
+} -result 0.100
+
+test arrivals-none {no f edge after the start fails, rather than reading zero} -body {
+    measure::arrivals {10e-9} {0 20e-9} 30e-9
+} -returnCodes error -match glob -result {*no f edge*}
+
+test arrivals-no-clock {no clock edge fails} -body {
+    measure::arrivals {10e-9} {} 0
+} -returnCodes error -match glob -result {*no clock edge*}
+
 proc level_vin {code} {expr {0.15 + $code / 16.0 * 0.222 * 1.8}}
 
 test levels-worst-both-orders {the worst level wins in either position} -body {
@@ -227,6 +262,47 @@ test inl-command-missing {the INL script fails on a missing log} -body {
 test codes-command-missing {the code script fails when the record is missing} -body {
     set folder [makeDirectory emptyrun]
     catch {exec tclsh [file join [file dirname [info script]] .. tools codes.tcl] wakeup $folder} message options
+    dict get $options -errorcode
+} -match glob -result {CHILDSTATUS * 1}
+
+# A wake-up run folder: valid from cycle 10, f 0.25 ns late on every cycle but one, 0.6 ns early there
+proc wakeup_folder {name with_edges} {
+    set folder [makeDirectory $name]
+    set handle [open [file join $folder run.log] w]
+    puts $handle "bench_period = 2e-08\nbench_release = 0\nbench_i_active = -5e-4"
+    close $handle
+    set handle [open [file join $folder codes.txt] w]
+    for {set cycle 0} {$cycle < 50} {incr cycle} {
+        puts $handle [row [expr {$cycle * 20e-9}] 8 [expr {$cycle >= 10}]]
+    }
+    close $handle
+    if {$with_edges} {
+        set handle [open [file join $folder edges.txt] w]
+        for {set cycle 1} {$cycle < 50} {incr cycle} {
+            set clock [expr {$cycle * 20e-9}]
+            set f [expr {$clock + ($cycle == 30 ? -0.6e-9 : 0.25e-9)}]
+            set times [lsort -real [list [expr {$clock - 5e-9}] [expr {$f - 50e-12}] [expr {$f + 50e-12}] \
+                [expr {$clock - 50e-12}] [expr {$clock + 50e-12}] [expr {$clock + 9e-9}]]]
+            foreach time $times {
+                set high [expr {$time < $clock + 8e-9}]
+                set f_volts [expr {$high && $time > $f ? 1.8 : 0.0}]
+                set clock_volts [expr {$high && $time > $clock ? 1.8 : 0.0}]
+                puts $handle "$time $f_volts $clock_volts"
+            }
+        }
+        close $handle
+    }
+    return $folder
+}
+
+test codes-command-wander {the wake-up script prints the largest f arrival after valid} -body {
+    set output [exec tclsh [file join [file dirname [info script]] .. tools codes.tcl] wakeup [wakeup_folder wakeuprun 1]]
+    regexp {f_wander_ns = ([0-9.]+)} $output -> wander
+    set wander
+} -result 0.6
+
+test codes-command-no-edges {the wake-up script fails without the edge record} -body {
+    catch {exec tclsh [file join [file dirname [info script]] .. tools codes.tcl] wakeup [wakeup_folder noedges 0]} message options
     dict get $options -errorcode
 } -match glob -result {CHILDSTATUS * 1}
 

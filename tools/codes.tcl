@@ -28,13 +28,21 @@ if {[catch {
                 dict set result p_active_mw [expr {$current * [lindex $rows end 9] * 1e3}]
             }
 
+            # f arrival at the phase detector against the clock, over the cycles after valid
+            set edges [measure::table [file join $folder edges.txt]]
+            set threshold [expr {[lindex $rows end 9] / 2.0}]
+            set start [expr {[measure::require $figures bench_release] + [dict get $result t_valid_us] * 1e-6}]
+            set offsets [measure::arrivals [measure::rising_edges $edges 1 $threshold] \
+                [measure::rising_edges $edges 2 $threshold] $start]
+            dict set result f_wander_ns [expr {[measure::largest_magnitude $offsets] * 1e9}]
+
             # A figure that cannot be measured is left out, so that its rows fail, and the reason
             # goes to stderr; valid that never rises is an error above.
             if {[dict exists $result missing]} {
                 puts stderr "measure: [join [dict get $result missing] {; }]; only the figures printed were measured"
             }
             set names {}
-            foreach name {t_valid_us code_step_lsb code_error_lsb settled_code p_active_mw} {
+            foreach name {t_valid_us code_step_lsb code_error_lsb settled_code p_active_mw f_wander_ns} {
                 if {[dict exists $result $name]} {lappend names $name}
             }
         }

@@ -246,3 +246,54 @@ proc measure::levels {cycles expected {span 10}} {
     }
     return [dict create code_error_lsb $worst means $means]
 }
+
+# EDGES
+# Rising crossings of one column of a raw record (time first), interpolated between points.
+proc measure::rising_edges {rows column threshold} {
+    set edges {}
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] <= $column} {
+            error "measure: a record row has [llength $row] columns, column $column is wanted"
+        }
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {[llength $previous]} {
+            lassign $previous last_time last_value
+            if {$last_value < $threshold && $value >= $threshold} {
+                lappend edges [expr {$last_time + ($threshold - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $edges
+}
+
+# Each f edge from `start` on against the nearest clock edge, f minus clock (positive when f is late).
+proc measure::arrivals {f_edges clock_edges start} {
+    if {![llength $clock_edges]} {
+        error "measure: no clock edge in the record"
+    }
+    set offsets {}
+    foreach edge $f_edges {
+        if {$edge < $start} continue
+        set best {}
+        foreach clock $clock_edges {
+            set offset [expr {$edge - $clock}]
+            if {$best eq {} || abs($offset) < abs($best)} {set best $offset}
+        }
+        lappend offsets $best
+    }
+    if {![llength $offsets]} {
+        error "measure: no f edge after [format %.4g $start] s"
+    }
+    return $offsets
+}
+
+proc measure::largest_magnitude {values} {
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > $worst} {set worst [expr {abs($value)}]}
+    }
+    return $worst
+}

@@ -49,6 +49,7 @@ cvalid valid 0 10f
 .control
 set wr_singlescale
 run
+wrdata edges.txt v(xadc.f_vtc) v(xadc.clk_buffered)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
 wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(vref) v(vdda)
 rusage all
