@@ -30,7 +30,8 @@ convert: rtl
 disturbances: overrange lostedge pdmid
 
 overrange lostedge pdmid: rtl
-	$(SIGNOFF) sim benches/disturbances.toml $@ --corner typical | tee $(BUILD)/$@.txt
+	$(SIGNOFF) sim benches/disturbances.toml $@ --corner typical,slow_cold,fast_hot -j 3 \
+	  --out $(BUILD)/$@ | tee $(BUILD)/$@.txt
 
 # CROSSED CORNERS, recorded in doc/crossed_corners.md
 CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range

@@ -2,7 +2,7 @@ excess_delay r/f match over codes
 
 * SUPPLIES
 vdda vdda 0 {vdd}
-ib ib 0 5u
+xbias vdda 0 0 vdda vdda ib bias
 
 * CODE
 * Each code is set 6 ns before its r edge while the block is empty; fine codes are Gray

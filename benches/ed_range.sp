@@ -10,9 +10,9 @@ rhi hi_s hi 500
 
 * PULSES
 * A single pulse for the range instances, and 50 MHz with a 2 ns width for the
-* current, at coarse 3 and fine 64 (about 13 ns at typical). The delay must stay under
-* the 20 ns period at every corner: at coarse 5 it passed 20 ns at slow_cold and the
-* second pulse never came out.
+* current, at coarse 1 and fine 64 (about 9 ns at typical). The delay must stay under
+* the 20 ns period at every corner: fed from the bias cell, coarse 3 passed 22 ns at
+* slow_cold and the second pulse never came out.
 vr r_s 0 pulse(0 {vdd} 2n 100p 100p 1n 100n)
 vf f_s 0 pulse(0 {vdd} 4n 100p 100p 1n 100n)
 rr r_s r_in 500
@@ -23,11 +23,12 @@ rr2 r2_s r2_in 500
 rf2 f2_s f2_in 500
 
 * BIAS
-ia ib_a 0 5u
-ib ib_b 0 5u
-ic ib_c 0 5u
-id ib_d 0 5u
-ie ib_e 0 5u
+* One bias cell for each instance, all on vdda, so that i(vdda_e) is the fifth block alone.
+xbias_a vdda 0 0 vdda vdda ib_a bias
+xbias_b vdda 0 0 vdda vdda ib_b bias
+xbias_c vdda 0 0 vdda vdda ib_c bias
+xbias_d vdda 0 0 vdda vdda ib_d bias
+xbias_e vdda 0 0 vdda vdda ib_e bias
 
 * DEVICES UNDER TEST
 *                          c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0
@@ -35,7 +36,7 @@ xa vdda 0 ib_a 0 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
 xb vdda 0 ib_b 0 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
 xc vdda 0 ib_c 0 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
 xd vdda 0 ib_d 0 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
-xe vdda_e 0 ib_e 0 0 r2_in f2_in lo lo hi hi hi hi lo lo lo lo lo re fe excess_delay
+xe vdda_e 0 ib_e 0 0 r2_in f2_in lo lo lo hi hi hi lo lo lo lo lo re fe excess_delay
 
 * LOADS
 xla ra 0 0 vdda vdda la sky130_fd_sc_hd__inv_1
@@ -59,7 +60,8 @@ cw_fc fc 0 10f
 cw_fd fd 0 10f
 cw_fe fe 0 10f
 
-.tran 10p 62n
+* The longest delay reaches about 70 ns at slow_cold on the bias cell's current.
+.tran 10p 90n 0 50p
 
 * FIGURES
 .meas tran t_min trig v(r_in) val={vdd/2} rise=1 targ v(ra) val={vdd/2} rise=1

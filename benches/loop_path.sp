@@ -91,4 +91,12 @@ cw_ib_ed ib_ed 0 30f
 .meas tran fpath_ns param='max(fpath2, fpath3)'
 .meas tran loop_ns param='max(loop2, loop3)'
 .meas tran headroom_ns param='tperiod*1e9 - loop_ns'
+
+* PARTS OF THE THIRD PASS
+.meas tran vtc3 when v(f_vtc)={vdd/2} rise=3
+.meas tran phase3 when v(f_phase)={vdd/2} rise=3
+.meas tran vtc_ns param='(vtc3 - in3)*1e9'
+.meas tran phase_ns param='(phase3 - vtc3)*1e9'
+.meas tran sampler_ns param='(sampler3 - phase3)*1e9'
+.meas tran excess_ns param='(excess3 - sampler3)*1e9'
 .end

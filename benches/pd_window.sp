@@ -2,6 +2,7 @@ phase_detector window, skew and extra-edge flag
 
 * SUPPLIES
 vdda vdda 0 {vdd}
+vdda_m50 vdda_m50 0 {vdd} $ the -50 ps case alone, for its supply current
 vddd vddd 0 {vddd}
 vrst rst_s 0 pwl(0 {vddd} 4n {vddd} 4.1n 0)
 rrst rst_s rst 500
@@ -20,8 +21,9 @@ xc clk vddd source delay={t0} width=10n
 xr r_in vddd source delay={t0+offset-3n}
 xf f_in vddd source delay={t0+offset}
 xd vdda 0 rst clk acq r_in f_in r_out f_out lead lag extra phase_detector
-xl1 r_out 0 0 vdda vdda n1 sky130_fd_sc_hd__inv_1
-xl2 f_out 0 0 vdda vdda n2 sky130_fd_sc_hd__inv_1
+* The loads sit on vddd, which equals vdda at every corner, so a case's vdda feeds its detector alone.
+xl1 r_out 0 0 vddd vddd n1 sky130_fd_sc_hd__inv_1
+xl2 f_out 0 0 vddd vddd n2 sky130_fd_sc_hd__inv_1
 xl3 lead 0 0 vddd vddd n3 sky130_fd_sc_hd__inv_1
 xl4 lag 0 0 vddd vddd n4 sky130_fd_sc_hd__inv_1
 xl5 extra 0 0 vddd vddd n5 sky130_fd_sc_hd__inv_1
@@ -35,7 +37,7 @@ cw_5 extra 0 10f
 * WINDOW INSTANCES
 xm500 vdda vddd rst lo r1 f1 lead_m500 lag_m500 x_m500 pd_case offset=-500p
 xm150 vdda vddd rst lo r2 f2 lead_m150 lag_m150 x_m150 pd_case offset=-150p
-xm50 vdda vddd rst lo r3 f3 lead_m50 lag_m50 x_m50 pd_case offset=-50p
+xm50 vdda_m50 vddd rst lo r3 f3 lead_m50 lag_m50 x_m50 pd_case offset=-50p
 xp50 vdda vddd rst lo r4 f4 lead_p50 lag_p50 x_p50 pd_case offset=50p
 xp150 vdda vddd rst lo r5 f5 lead_p150 lag_p150 x_p150 pd_case offset=150p
 xp500 vdda vddd rst lo r6 f6 lead_p500 lag_p500 x_p500 pd_case offset=500p
@@ -91,4 +93,8 @@ xacq vdda vddd rst acq ra fa alead alag aextra pd_case offset=0
 .meas tran inject_skew_ps param='t_inj*1e12'
 .meas tran t_injw trig v(ra) val={vdd/2} rise=3 targ v(ra) val={vdd/2} fall=3
 .meas tran inject_width_ns param='t_injw*1e9'
+
+* SUPPLY CURRENT at 50 MHz, two whole periods with r and f in each
+.meas tran i_m50 avg i(vdda_m50) from=20n to=60n
+.meas tran i_phase_ua param='-i_m50*1e6'
 .end

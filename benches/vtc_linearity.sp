@@ -17,11 +17,12 @@ xbrst rst_drv 0 0 vdda vdda rst sky130_fd_sc_hd__buf_2
 vref vref_src 0 0.15
 
 * CONVERTERS
+* Each converter has its own bias cell on vdda; the branches it does not use sink from vdda.
 * Seven inputs evenly over 1 to 15 LSB of the span. The fourth runs from its own supply for the current.
 vin1 vin1_src 0 {0.15 + 0.06250000*0.222*vdd}
 rin1 vin1_src vin1 200
 rref1 vref_src vref1 200
-iib1 ib1 0 5u
+xbias1 vdda vssa 0 ib1 vdda vdda bias
 x1 vdda vssa ib1 rst 0 r_in f_in vin1 vref1 r_out1 f_out1 vtc
 xlr1 r_out1 0 0 vdda vdda r_load1 sky130_fd_sc_hd__inv_1
 xlf1 f_out1 0 0 vdda vdda f_load1 sky130_fd_sc_hd__inv_1
@@ -31,7 +32,7 @@ cw_f1 f_out1 0 10f $ wire estimate
 vin2 vin2_src 0 {0.15 + 0.20833333*0.222*vdd}
 rin2 vin2_src vin2 200
 rref2 vref_src vref2 200
-iib2 ib2 0 5u
+xbias2 vdda vssa 0 ib2 vdda vdda bias
 x2 vdda vssa ib2 rst 0 r_in f_in vin2 vref2 r_out2 f_out2 vtc
 xlr2 r_out2 0 0 vdda vdda r_load2 sky130_fd_sc_hd__inv_1
 xlf2 f_out2 0 0 vdda vdda f_load2 sky130_fd_sc_hd__inv_1
@@ -41,7 +42,7 @@ cw_f2 f_out2 0 10f $ wire estimate
 vin3 vin3_src 0 {0.15 + 0.35416667*0.222*vdd}
 rin3 vin3_src vin3 200
 rref3 vref_src vref3 200
-iib3 ib3 0 5u
+xbias3 vdda vssa 0 ib3 vdda vdda bias
 x3 vdda vssa ib3 rst 0 r_in f_in vin3 vref3 r_out3 f_out3 vtc
 xlr3 r_out3 0 0 vdda vdda r_load3 sky130_fd_sc_hd__inv_1
 xlf3 f_out3 0 0 vdda vdda f_load3 sky130_fd_sc_hd__inv_1
@@ -51,7 +52,7 @@ cw_f3 f_out3 0 10f $ wire estimate
 vin4 vin4_src 0 {0.15 + 0.50000000*0.222*vdd}
 rin4 vin4_src vin4 200
 rref4 vref_src vref4 200
-iib4 ib4 0 5u
+xbias4 vdda vssa 0 ib4 vdda vdda bias
 x4 vdda_mid vssa ib4 rst 0 r_in f_in vin4 vref4 r_out4 f_out4 vtc
 xlr4 r_out4 0 0 vdda vdda r_load4 sky130_fd_sc_hd__inv_1
 xlf4 f_out4 0 0 vdda vdda f_load4 sky130_fd_sc_hd__inv_1
@@ -61,7 +62,7 @@ cw_f4 f_out4 0 10f $ wire estimate
 vin5 vin5_src 0 {0.15 + 0.64583333*0.222*vdd}
 rin5 vin5_src vin5 200
 rref5 vref_src vref5 200
-iib5 ib5 0 5u
+xbias5 vdda vssa 0 ib5 vdda vdda bias
 x5 vdda vssa ib5 rst 0 r_in f_in vin5 vref5 r_out5 f_out5 vtc
 xlr5 r_out5 0 0 vdda vdda r_load5 sky130_fd_sc_hd__inv_1
 xlf5 f_out5 0 0 vdda vdda f_load5 sky130_fd_sc_hd__inv_1
@@ -71,7 +72,7 @@ cw_f5 f_out5 0 10f $ wire estimate
 vin6 vin6_src 0 {0.15 + 0.79166667*0.222*vdd}
 rin6 vin6_src vin6 200
 rref6 vref_src vref6 200
-iib6 ib6 0 5u
+xbias6 vdda vssa 0 ib6 vdda vdda bias
 x6 vdda vssa ib6 rst 0 r_in f_in vin6 vref6 r_out6 f_out6 vtc
 xlr6 r_out6 0 0 vdda vdda r_load6 sky130_fd_sc_hd__inv_1
 xlf6 f_out6 0 0 vdda vdda f_load6 sky130_fd_sc_hd__inv_1
@@ -81,7 +82,7 @@ cw_f6 f_out6 0 10f $ wire estimate
 vin7 vin7_src 0 {0.15 + 0.93750000*0.222*vdd}
 rin7 vin7_src vin7 200
 rref7 vref_src vref7 200
-iib7 ib7 0 5u
+xbias7 vdda vssa 0 ib7 vdda vdda bias
 x7 vdda vssa ib7 rst 0 r_in f_in vin7 vref7 r_out7 f_out7 vtc
 xlr7 r_out7 0 0 vdda vdda r_load7 sky130_fd_sc_hd__inv_1
 xlf7 f_out7 0 0 vdda vdda f_load7 sky130_fd_sc_hd__inv_1
@@ -92,7 +93,7 @@ cw_f7 f_out7 0 10f $ wire estimate
 vin8 vin8_src 0 {0.15 + 0.222*vdd + 0.05}
 rin8 vin8_src vin8 200
 rref8 vref_src vref8 200
-iib8 ib8 0 5u
+xbias8 vdda vssa 0 ib8 vdda vdda bias
 x8 vdda vssa ib8 rst 0 r_in f_in vin8 vref8 r_out8 f_out8 vtc
 xlr8 r_out8 0 0 vdda vdda r_load8 sky130_fd_sc_hd__inv_1
 xlf8 f_out8 0 0 vdda vdda f_load8 sky130_fd_sc_hd__inv_1
@@ -111,7 +112,7 @@ xbf9 f_drv9 0 0 vdda vdda f_in9 sky130_fd_sc_hd__buf_4
 vin9 vin9_src 0 {0.15 + 0.93750000*0.222*vdd}
 rin9 vin9_src vin9 200
 rref9 vref_src vref9 200
-iib9 ib9 0 5u
+xbias9 vdda vssa 0 ib9 vdda vdda bias
 x9 vdda vssa ib9 rst 0 r_in9 f_in9 vin9 vref9 r_out9 f_out9 vtc
 xlr9 r_out9 0 0 vdda vdda r_load9 sky130_fd_sc_hd__inv_1
 xlf9 f_out9 0 0 vdda vdda f_load9 sky130_fd_sc_hd__inv_1
@@ -119,7 +120,7 @@ cw_r9 r_out9 0 10f $ wire estimate
 cw_f9 f_out9 0 10f $ wire estimate
 
 .option method=gear reltol=1e-4
-.tran 5p 36n
+.tran 5p 45n 0 10p
 
 * FIT
 * The second conversion is measured, and the current is averaged over one period from 15 ns.

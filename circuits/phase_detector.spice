@@ -3,22 +3,24 @@
 * CLOCK GATE
 * rst stops the clock at the first gate, so nothing on vdda toggles in power-down
 xg1 g1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg2 cgn rst g1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg2 cgn rst g1 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xg3 cgn clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg4 cgn rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xg5 vdda vssa rst rst_n phase_detector_inv
+xg5 vdda vssa rst rst_n phase_detector_inv_hvt
 
 * CLOCK TAPS
+* A stage whose pfet is off in power-down has an hvt pfet, unless that pfet times a decision: c1, c3
+* and c5 rise on the clock edge and set the window, and e2, e4, e6 and ck rise on the f edge.
 xc1 vdda vssa cgn c1 phase_detector_inv
-xc2 vdda vssa c1 c2 phase_detector_inv
+xc2 vdda vssa c1 c2 phase_detector_inv_hvt
 xc3 vdda vssa c2 c3 phase_detector_inv
-xc4 vdda vssa c3 c4 phase_detector_inv
+xc4 vdda vssa c3 c4 phase_detector_inv_hvt
 xc5 vdda vssa c4 c5 phase_detector_inv
-xc6 vdda vssa c5 c6 phase_detector_inv
+xc6 vdda vssa c5 c6 phase_detector_inv_hvt
 xl1 vdda vssa c6 l1 phase_detector_slow
 xl2 vdda vssa l1 l2 phase_detector_slow
 xl3 vdda vssa l2 l3 phase_detector_slow
-xl4 vdda vssa l3 l4 phase_detector_inv
+xl4 vdda vssa l3 l4 phase_detector_inv_hvt
 
 * INJECTED PULSE AND CLOCK FALL
 * inj is high for about 1 ns after the clock rises; fall is high for about 1 ns after it falls
@@ -45,7 +47,7 @@ xf3 vdda vssa fdn fd phase_detector_small
 * the same data edge. The lead flip-flop is set by rst and its output inverted.
 xlag vdda vssa c5 ck ckb rst_n lag lag_n phase_detector_ff
 xlead vdda vssa c1 ck ckb rst early early_n phase_detector_ffs
-xlo vdda vssa early lead phase_detector_inv
+xlo vdda vssa early lead phase_detector_inv_hvt
 
 * EXTRA EDGE
 * armed is set by an f edge and cleared by a falling clock edge; an f edge that finds it set raises extra until rst
@@ -64,9 +66,9 @@ xx2 vdda vssa dx ck ckb rst_n extra extra_n phase_detector_ff
 
 * SELECT
 * acq passes into sel only while clk, r_in and f_in are all low
-xs1 s1 c3 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xs2 s2 r_in s1 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xs3 open f_in s2 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xs1 s1 c3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xs2 s2 r_in s1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xs3 open f_in s2 vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xs4 open c3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs5 open r_in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs6 open f_in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -75,7 +77,7 @@ xs8 sm open acq vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xs9 sm open_n acq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs10 vdda vssa sm sel_n phase_detector_inv
 xs11 vdda vssa sel_n sm phase_detector_weak
-xs12 vdda vssa sel_n sel phase_detector_inv
+xs12 vdda vssa sel_n sel phase_detector_inv_hvt
 xs13 vdda vssa sel rst pass phase_detector_nor
 
 * MUX
@@ -92,6 +94,11 @@ xm5 vdda vssa af b f_out phase_detector_nand
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends phase_detector_inv
+
+.subckt phase_detector_inv_hvt vdda vssa a y
+xp y a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends phase_detector_inv_hvt
 
 .subckt phase_detector_fast vdda vssa a y
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -114,15 +121,15 @@ xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1
 .ends phase_detector_weak
 
 .subckt phase_detector_nand vdda vssa a b y
-xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xna y a m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnb m b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_detector_nand
 
 .subckt phase_detector_nor vdda vssa a b y
-xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xpb y b m vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpa m a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpb y b m vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends phase_detector_nor
@@ -139,10 +146,10 @@ xf1 vdda vssa mb mf phase_detector_small
 xt3n mf ck m vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3p mf ckb m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2n mb ck s vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2p mb ckb s vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2 vdda vssa s q phase_detector_inv
+xt2p mb ckb s vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2 vdda vssa s q phase_detector_inv_hvt
 xk2 vdda vssa q s phase_detector_weak
-xr s rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xr s rst_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends phase_detector_ff
 
 
@@ -155,8 +162,8 @@ xf1 vdda vssa mb mf phase_detector_small
 xt3n mf ck m vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3p mf ckb m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2n mb ck s vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2p mb ckb s vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2 vdda vssa s q phase_detector_inv
+xt2p mb ckb s vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2 vdda vssa s q phase_detector_inv_hvt
 xk2 vdda vssa q s phase_detector_weak
 xr s rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends phase_detector_ffs

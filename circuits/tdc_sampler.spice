@@ -76,7 +76,7 @@ xs_p1 s_p master vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xs_p2 slave phaseb s_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_n2 slave phase s_n vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs_n1 s_n master vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xout_p done slave vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p done slave vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, off in power-down and slow enough for done
 xout_n done slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkeep_p slave done vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds slave high between toggles; the two-nfet stack overpowers it
 xkeep_n slave done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: an nfet of 0.42/1 held slave low against the pfet stack
@@ -206,7 +206,10 @@ xtake_inv take takeb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
 xtake_delay takeb take_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.84 l=0.5
 xpulse takeb take_delayed sample_pulse vdda vssa tdc_sampler_nor2 wn=1 wp=4
 * rst holds the sample pulse open, so the flops load the cleared taps.
-xpulse_rst sample_pulse rst sampleb vdda vssa tdc_sampler_nor2 wn=1.5 wp=6
+xpulse_rst_p1 pulse_rst_mid sample_pulse vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpulse_rst_p2 sampleb rst pulse_rst_mid vdda sky130_fd_pr__pfet_01v8_hvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ hvt, so it is quiet in power-down, and wider, since every sample pulse ends through it
+xpulse_rst_n1 sampleb sample_pulse vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpulse_rst_n2 sampleb rst vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpulse_inv sampleb sample vdda vssa tdc_sampler_inv wn=3 wp=6 l=0.15
 xend_delay1 take_delayed end_d1 vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.3
 xend_delay2 end_d1 end vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.3
@@ -218,7 +221,8 @@ xf_out1 take_delayed f_outb vdda vssa tdc_sampler_inv wn=0.42 wp=0.84 l=0.5
 xf_out2 f_outb r_startb f_out vdda vssa tdc_sampler_nor2 wn=1 wp=4
 
 * DONE
-xrst_inv rst rstb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
+xrst_p rstb rst vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, off in power-down
+xrst_n rstb rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtoggle phase phaseb rstb done vdda vssa tdc_sampler_toggle
 
 * REPLICA

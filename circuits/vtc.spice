@@ -17,6 +17,15 @@ xnb nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1 nf=2 ad=0.87 as=0.87 pd=6.58
 xdbn nb vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ decoupling
 xdbv vc vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ decoupling
 
+* POWER-DOWN CLAMPS
+* The nets that the halves copy through their resistors follow these, so they need no clamp of their own.
+xpd_p pd_n pd_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pd_a inverter, off and quiet in power-down
+xpd_n pd_n pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_vbp vbp pd_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, its leakage would load the 5 uA diode while active
+xclamp_vbt vbt pd_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_vc vc pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_nb nb pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * HALVES
 xr vdda vssa vbp ib_ramp vbt nb vc rst r_in vref r_out vtc_half
 xf vdda vssa vbp ib_ramp vbt nb vc rst f_in vin f_out vtc_half
@@ -40,7 +49,7 @@ xdet vdda vssa vbt nb vc rst ramp level out vtc_detector
 
 * START LATCH
 xpo pa out vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpr pb rst pa vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpr pb rst pa vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt, the only pfet here that is off in power-down
 xps arm start pb vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno arm out vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnr arm rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -86,7 +95,7 @@ xip s4 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xin s4 s3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * While the bias is still off the decision stage floats high, so rst holds the output low here.
 xop op s4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, same drive as before
-xor out rst op vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xor out rst op vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xon out s4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonr out rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vtc_detector

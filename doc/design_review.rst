@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed once before any circuit was designed, by reviewers who saw only the
 specification, its limits and the plan. A second set of cases came later from a reading of the plan
-(C1 to C4). Each row gives the failing case, its fix, and the run that covers it. Status says what
-that run shows today; the figures are in the README.
+(C1 to C4). The first whole circuit was reviewed when it converted at typical (F1 to F10), and the
+plan as revised from that review was read once more (G1 to G4). Each row gives the failing case,
+its fix, and the run that covers it. Status says what that run shows today; the figures are in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -144,3 +146,92 @@ that run shows today; the figures are in the README.
      - Clock gated by rst at the first gate of phase_detector; power-down measured with the clock
        running.
      - Row pd_current (bench powerdown, 50 MHz clock running) at fast_hot.
+   * - F1
+     - Full scale does not follow vdda: 16 x Delta x S / (0.222 x vdda) is 1.12, 1.29 and 1.04 at
+       the three corners, because gate and junction capacitance outweigh the unit's MIM.
+     - serious
+     - MIM at least 80% of each unit node with equal C/I, 250 ps set by current.
+     - Row full_scale_ratio (bench vtc_line, bias cell feeding ramp and line) at every corner:
+       @F1@
+   * - F2
+     - The line's bias nets still move during the search at slow_cold (vbp 0.2 V off at the end
+       of the wait), and bias_startup cannot see it.
+     - serious
+     - Stronger line bias branches; bias_startup watches every local bias net after a supply ramp
+       and after a release.
+     - Row bias_startup at every corner: @F2@
+   * - F3
+     - The line and sampler draw 431 uA against 100 uA, so active power is 1.22 mW.
+     - serious
+     - Smaller input and clear devices, MIM-dominated nodes, lighter clear drivers.
+     - Row active_power (bench wakeup) at typical, line and sampler current from dtc_tdc: @F3@
+   * - F4
+     - Power-down current is 4.05 uA at fast_hot: floating bias nets self-bias their starvers and
+       minimum-length logic on vdda leaks.
+     - serious
+     - Every local bias net clamped by pd_a, logic on vdda with high-Vt pfets and long nfets.
+     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: @F4@
+   * - F5
+     - A -6 dBFS tone above about 400 kHz outruns the fine tracking, and 7 fine bits cannot hold
+       the input swing plus the search's spread.
+     - serious
+     - Feed-forward of the code into the fine setting, 8 fine bits, recurrence redone.
+     - Not built yet: listed in signoff/pending as tracking_slew and fine_range.
+   * - F6
+     - The excess delay's f-minus-r error spreads 11.5 ps over the codes with no mismatch, from
+       coupling between its chains.
+     - serious
+     - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
+       the width.
+     - Row ed_match (bench ed_match): unmet, the swap is not built yet.
+   * - F7
+     - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
+       branches, so coupling through the bias cell was never simulated.
+     - serious
+     - Each branch's cascode gate decoupled on its own; block benches fed from the bias cell;
+       the VTC-plus-line bench.
+     - Row vtc_line_kick (bench vtc_line) at every corner: @F7@
+   * - F8
+     - CI would not fit its time once the model, the extracted array and the flow are added.
+     - serious
+     - Whole-circuit rows first in the locked file, a shorter powerdown bench, fewer devices in the
+       loop.
+     - CI wall time in the README: @F8@
+   * - F9
+     - At slow_cold the f path outside the excess delay leaves no room for the shortest excess
+       delay at full scale.
+     - serious
+     - Shortest excess delay set from the measured f path, or a shorter f path.
+     - Row ed_headroom (bench loop_path) at every corner: @F9@
+   * - F10
+     - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
+       the searched code is about ten fine steps off the closed loop's.
+     - serious
+     - The trial pulse takes the closed loop's f path; the recurrence checked against the
+       transistors.
+     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: @F10@
+   * - G1
+     - The feed-forward starts 5u fine steps off after every search unless the integral is loaded
+       with the searched code plus the feed-forward of the first returned code.
+     - serious
+     - Feed-forward zero during acquisition; the integral loaded at close and at every restart.
+     - Not built yet (comes with the feed-forward, listed as tracking_slew).
+   * - G2
+     - Starver gates sized for matching cannot settle on a 5 uA branch within the bias wait.
+     - serious
+     - Line bias branches of 20 to 30 uA with ratioed diodes; bias_startup per net at slow_cold.
+     - Row bias_startup at every corner: @G2@
+   * - G3
+     - The feed-forward acts two passes late, so over-range entry drops valid and a large step
+       samples a half-written thermometer.
+     - serious
+     - Inputs sampled and code driven on a strobe retimed from done; lock lost on two missing done
+       toggles; step runs at slow_cold.
+     - Not built yet (comes with the feed-forward, listed as tracking_slew).
+   * - G4
+     - At slow_cold full scale the excess delay empties inside a pulse, so a capture or swap
+       "while empty" can split a pulse.
+     - serious
+     - Chains start on an edge and latch their code and an r/f tag at entry; the swap toggles on
+       the sampler's clear.
+     - Not built yet (comes with the chain swap of F6).

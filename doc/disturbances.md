@@ -32,7 +32,7 @@ The wakeup bench simulates 2.94 us and each agreement run 2.7 us. In the CI run 
 
 ## Disturbance runs
 
-The make targets below run the whole circuit through a disturbance at typical. They were written with the benches in benches/disturbances/ but have not been run yet, because the loop did not yet hold lock through a whole wake-up at the time of writing.
+The make targets below run the whole circuit through a disturbance at typical, slow_cold and fast_hot, three runs side by side. They were written with the benches in benches/disturbances/ but have not been run yet: each run costs about two hours of CPU, and the loop's tracking and excess-delay repairs that these runs are meant to check are not built yet.
 
 | Target | Disturbance | Result |
 |---|---|---|
