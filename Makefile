@@ -3,7 +3,7 @@ CONFIG := signoff/alnar.toml
 BUILD := build
 RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 
-.PHONY: all rtl test signoff convert disturbances overrange lostedge pdmid crossed cpu clean
+.PHONY: all rtl test signoff convert line-benches disturbances overrange lostedge pdmid crossed cpu clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ test: rtl
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# GENERATED LINE BENCHES (dtc_tdc, array_inl)
+line-benches:
+	tclsh tools/line_benches.tcl
 
 # MAIN JOB: the whole circuit waking up and converting at typical
 convert: rtl

@@ -14,8 +14,8 @@ xstarve_n sn vbn vssa vssa sky130_fd_pr__nfet_01v8 w={wsn} l={lsn} ad={0.29*wsn}
 .subckt delay_array_unit in out vdda vssa vbp vbn clearn clearb cmid=2.8 cout=1.5
 xfall in middle vdda vssa vbp vbn delay_array_inverter wsp=0.42 lsp=8 wip=0.5 lip=0.35 win=4 lin=0.5 wsn=24 lsn=1.5
 xrise middle out vdda vssa vbp vbn delay_array_inverter wsp=24 lsp=1 wip=4 lip=0.35 win=3 lin=0.5 wsn=8 lsn=0.5
-xcap_middle middle vssa sky130_fd_pr__cap_mim_m3_1 w={cmid} l={cmid}
-xcap_out out vssa sky130_fd_pr__cap_mim_m3_1 w={cout} l={cout}
+xcap_middle middle vssa sky130_fd_pr__cap_mim_m3_1 w={cmid} l={cmid} $ 17.4 fF, 39% of the middle node (44.8 fF)
+xcap_out out vssa sky130_fd_pr__cap_mim_m3_1 w={cout} l={cout} $ 5.4 fF, 11% of the output node (49.9 fF) with its tap load
 
 * CLEAR
 * Both nodes are forced, because each starver can hold a node against the other side for a whole unit.
@@ -34,15 +34,29 @@ xmux_n vssa tap vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 + tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 
 * BIAS
-* The lvt diode keeps ib_line between 0.5 V and vdda - 0.4 V at every corner. The pfet starvers take
-* their gate from a second lvt diode fed through the nfet mirror, at a higher current density.
+* Each starver net has its own 30 uA branch into a diode that copies its starvers at about a tenth
+* of their current, so that the starver gates (about 4 pF a net) settle within the bias wait. The
+* starver current is about 25% above the first circuit's, which gives 260 ps at typical: the
+* unit's inputs limit it, and 5% more current shortens it by only 1%.
 xbias_diode ib_line ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_mirror vbn ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 20 uA charges the starver gates within the bias wait
-xbias_ndiode vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four fingers, same density as before
-xbias_nmirror vbp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_pdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_mirror_n vbn ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_vbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2.41 l=1.5 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xbias_mirror_p bias_feed ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_feed bias_feed bias_feed vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_sink vbp bias_feed vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_vbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.41 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
 xdecouple_n vbn vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdecouple_p vdda vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* POWER-DOWN CLAMPS
+* A floating vbn self-biases the starvers through leakage, so both nets are clamped off. The local
+* inverter is long, so that it leaks little.
+xpd_inv_p pd_b pd_a vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd_inv_n pd_b pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_line ib_line pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamp_vbp vbp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_vbn vbn pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_feed bias_feed pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CLEAR DRIVERS
 xclear_nor_p clear_mid clear vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
