@@ -19,15 +19,16 @@ excess_delay width jitter, estimated from .noise
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xbias vdda 0 0 vdda vdda ib_ed bias
-xbp ib_ed ib_ed vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the block's input diode and mirror
-xbm vbn ib_ed vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp ib_ed ib_ed vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the block's input diode and mirror
+xbm vbn ib_ed vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ib vdda vbn dc 0 ac 1
 xbn vbn vbn ys 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xrb ys 0 0 sky130_fd_pr__res_high_po w=1 l=316.2
 cquiet vbn 0 1u
 
-* The block itself is placed idle, so that its stage subcircuit is available here
-xidle vdda 0 ib_idle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
+* The block itself is placed in power-down, so that its stage subcircuit is available here. Left
+* active with no bias current, its start-up boost made every point of the dc sweep a gmin search.
+xidle vdda 0 ib_idle 0 vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
 
 * RAMP SOURCE AT THE TRIP POINT
 xa vdda 0 vbn vdda vdda ra za qa excess_delay_stage
