@@ -177,7 +177,7 @@ xstack16_mid stack16_a therm16 stack16_b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xstack16_tap stack16_b tap16 foot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLOPS
-xflop1 tap1 sample sampleb vssa state1 therm1 vdda vssa tdc_sampler_flop
+xflop1 tap1 sample sampleb rst state1 therm1 vdda vssa tdc_sampler_flop $ rst in place of vssa, so the nor's pull-up is stacked off in power-down
 xflop2 tap2 sample sampleb state1 state2 therm2 vdda vssa tdc_sampler_flop
 xflop3 tap3 sample sampleb state2 state3 therm3 vdda vssa tdc_sampler_flop
 xflop4 tap4 sample sampleb state3 state4 therm4 vdda vssa tdc_sampler_flop
@@ -216,7 +216,7 @@ xend_delay2 end_d1 end vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.3
 
 * OUTPUTS
 * f_out also waits for r_out, so an early f leaves with r. Both nors take r_startb on the same input.
-xr_out vssa r_startb r_out vdda vssa tdc_sampler_nor2 wn=1 wp=4
+xr_out rst r_startb r_out vdda vssa tdc_sampler_nor2 wn=1 wp=4 $ rst in place of vssa turns the top pfet off only in power-down
 xf_out1 take_delayed f_outb vdda vssa tdc_sampler_inv wn=0.42 wp=0.84 l=0.5
 xf_out2 f_outb r_startb f_out vdda vssa tdc_sampler_nor2 wn=1 wp=4
 
@@ -240,7 +240,7 @@ xrep_stack_mid rep_stack_a vdda rep_stack_b vssa sky130_fd_pr__nfet_01v8 w=1 l=0
 xrep_stack_tap rep_stack_b replica_out rep_foot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_mux_inv rep_dynamic rep_mux vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xrep_phase_set rep_mux vssa rep_phaseb vdda vssa tdc_sampler_nor2
-xrep_phase_reset rep_phaseb vssa vssa rep_phase vdda vssa tdc_sampler_nor3
+xrep_phase_reset rep_phaseb vssa rst rep_phase vdda vssa tdc_sampler_nor3 $ takes rst like phase_reset, so its pull-up is stacked off in power-down
 xrep_phase_delay1 rep_phase rep_phase_d1 vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xrep_phase_delay2 rep_phase_d1 rep_phase_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xrep_relaunch vssa rep_phase_delayed vdda rep_relaunchb vdda vssa tdc_sampler_oai21
