@@ -22,8 +22,8 @@ README.
        and its shortest code is too long at slow_cold.
      - serious
      - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
-     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 3.2 to 5.7 ns and 37 to 52 ns
-       with an ideal 5 uA branch current. Row wakeup: the search finds a code at every corner, but
+     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 2.8 to 6.1 ns and 27 to 74 ns
+       on the bias cell's current. Row wakeup: the search finds a code at every corner, but
        at slow_cold only at its second pass (valid 2.40 us after release, unmet).
    * - R2
      - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
@@ -74,8 +74,7 @@ README.
      - Line activity kicks a shared bias net while the f ramp runs.
      - serious
      - One reference, three mirror branches with their own decoupled nets.
-     - Three separate branch currents in circuits/bias.spice; the VTC-plus-line bench is not built
-       yet and is listed in signoff/pending.
+     - Row vtc_line_kick (bench vtc_line) at every corner: met, see F7.
    * - R10
      - The CI plan did not match the cost of a cycle.
      - serious
@@ -114,7 +113,7 @@ README.
      - A 24-cycle bias wait was shorter than the bias start-up limit.
      - minor
      - 32 cycles, bias designed for 300 ns at slow_cold.
-     - Row bias_startup at every corner: met, at most 46 ns.
+     - Row bias_startup at every corner: met, see F2.
    * - m7
      - Minimum-length gates on vdda leak 0.45 uA at fast_hot.
      - minor
@@ -152,25 +151,28 @@ README.
      - serious
      - MIM at least 80% of each unit node with equal C/I, 250 ps set by current.
      - Row full_scale_ratio (bench vtc_line, bias cell feeding ramp and line) at every corner:
-       @F1@
+       unmet, 1.05, 0.88 and 1.31 at typical, slow_cold and fast_hot. MIM stays at 39% and 11% of
+       the unit's nodes after three redesigns failed (doc/failures/line-mim-fraction.md).
    * - F2
      - The line's bias nets still move during the search at slow_cold (vbp 0.2 V off at the end
        of the wait), and bias_startup cannot see it.
      - serious
      - Stronger line bias branches; bias_startup watches every local bias net after a supply ramp
        and after a release.
-     - Row bias_startup at every corner: @F2@
+     - Row bias_startup at every corner: met, every local bias net within 2% in at most
+       416 ns at slow_cold (line vbn), inside the 640 ns wait.
    * - F3
      - The line and sampler draw 431 uA against 100 uA, so active power is 1.22 mW.
      - serious
      - Smaller input and clear devices, MIM-dominated nodes, lighter clear drivers.
-     - Row active_power (bench wakeup) at typical, line and sampler current from dtc_tdc: @F3@
+     - Row active_power (bench wakeup) at typical, line and sampler current from dtc_tdc: unmet, 488 uA for the line and
+       sampler at typical; the whole-circuit figure is in the README.
    * - F4
      - Power-down current is 4.05 uA at fast_hot: floating bias nets self-bias their starvers and
        minimum-length logic on vdda leaks.
      - serious
      - Every local bias net clamped by pd_a, logic on vdda with high-Vt pfets and long nfets.
-     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: @F4@
+     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: unmet, 2.16 uA at fast_hot against 4.05 uA before.
    * - F5
      - A -6 dBFS tone above about 400 kHz outruns the fine tracking, and 7 fine bits cannot hold
        the input swing plus the search's spread.
@@ -190,26 +192,31 @@ README.
      - serious
      - Each branch's cascode gate decoupled on its own; block benches fed from the bias cell;
        the VTC-plus-line bench.
-     - Row vtc_line_kick (bench vtc_line) at every corner: @F7@
+     - Row vtc_line_kick (bench vtc_line) at every corner: met at every corner, 0 ps with ideal
+       supplies, so supply and ground impedance are not in it. The block benches take their current
+       from the bias cell, which gives 3.35 to 7.30 uA over corners.
    * - F8
      - CI would not fit its time once the model, the extracted array and the flow are added.
      - serious
      - Whole-circuit rows first in the locked file, a shorter powerdown bench, fewer devices in the
        loop.
-     - CI wall time in the README: @F8@
+     - CI wall time in the README: the whole circuit still has more than the 1,000
+       MOSFETs planned.
    * - F9
      - At slow_cold the f path outside the excess delay leaves no room for the shortest excess
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: @F9@
+     - Row ed_headroom (bench loop_path) at every corner: unmet, -2.2 ns at slow_cold, 6.1 ns at
+       typical and 10.3 ns at fast_hot.
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.
      - serious
      - The trial pulse takes the closed loop's f path; the recurrence checked against the
        transistors.
-     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: @F10@
+     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: measured from this
+       round on.
    * - G1
      - The feed-forward starts 5u fine steps off after every search unless the integral is loaded
        with the searched code plus the feed-forward of the first returned code.
@@ -220,7 +227,7 @@ README.
      - Starver gates sized for matching cannot settle on a 5 uA branch within the bias wait.
      - serious
      - Line bias branches of 20 to 30 uA with ratioed diodes; bias_startup per net at slow_cold.
-     - Row bias_startup at every corner: @G2@
+     - Row bias_startup at every corner: met, see F2.
    * - G3
      - The feed-forward acts two passes late, so over-range entry drops valid and a large step
        samples a half-written thermometer.

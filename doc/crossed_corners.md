@@ -1,0 +1,38 @@
+# Crossed corners
+
+The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. We ran each block's shortest bench once at the crossings that the specification's ranges also allow, from a configuration of our own (benches/crossed.toml, `make crossed`), which CI does not run. The rows are the same as at the locked corners.
+
+| Corner | Process | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| slow_hot_low | ss | 1.62 V | 85 C | high, high |
+| fast_hot_low | ff | 1.62 V | 85 C | low, low |
+| fast_cold_high | ff | 1.98 V | -40 C | low, low |
+| res_high_cap_low | tt | 1.8 V | 27 C | high, low |
+| res_low_cap_high | tt | 1.8 V | 27 C | low, high |
+
+## Results
+
+The figures come from `signoff sim benches/crossed.toml BENCH` on the schematics: bias_startup on commit e5b8ce4, vtc_linearity, vtc_line and ed_range on 39c1ca6, dtc_tdc and pd_window on 8cd2539. The later commits change the VTC's start-up and rst pull-up, the excess delay's start-up switches and three of the sampler's pull-ups in power-down. The earlier runs were not repeated on them.
+
+| Row or figure | Limit | slow_hot_low | fast_hot_low | fast_cold_high | res_high_cap_low | res_low_cap_high |
+|---|---|---|---|---|---|---|
+| bias_startup | at most 500 ns | 462 ns | 370 ns | 265 ns | 341 ns | 296 ns |
+| vtc_linearity | at most 3 ps | 0.95 ps | 1.18 ps | 0.65 ps | 0.88 ps | 1.13 ps |
+| vtc_headroom | at least 0 mV | 278 mV | 359 mV | 575 mV | 465 mV | 369 mV |
+| ramp slope S | | 0.083 V/ns | 0.151 V/ns | 0.118 V/ns | 0.093 V/ns | 0.119 V/ns |
+| unit delay (vtc_line) | | 376 ps | 271 ps | 183 ps | 256 ps | 260 ps |
+| full_scale_ratio | 0.95 to 1.05 | 1.39 (unmet) | 1.82 (unmet) | 0.79 (unmet) | 0.96 | 1.24 (unmet) |
+| vtc_line_kick | at most 1 ps | 0 ps | 0 ps | 0 ps | 0 ps | 0 ps |
+| pd_window, wrong outcomes | 0 | 2 (unmet) | 0 | 0 | 0 | 0 |
+| pd_extra, wrong outcomes | 0 | 0 | 0 | 0 | 0 | 0 |
+| dtc_clamps, wrong outcomes | 0 | 0 | 0 | 0 | 0 | 0 |
+| unit delay (dtc_tdc) | | 379 ps | 274 ps | 185 ps | 259 ps | 262 ps |
+| line and sampler current | | 417 uA | 474 uA | 562 uA | 459 uA | 529 uA |
+| ed_min | at most 7 ns | 5.18 ns | 3.65 ns | 3.14 ns | 4.26 ns | 3.55 ns |
+| ed_max | at least 21 ns | 49.0 ns | 29.7 ns | 37.3 ns | 43.3 ns | 36.4 ns |
+
+## What failed
+
+- full_scale_ratio misses at four of the five crossings, from 0.79 to 1.82. The crossings separate what the locked corners move together. The bias cell's current rises with temperature, so the ramp slope at ff, 1.62 V, 85 C is 0.151 V/ns, while the line's unit, whose delay is set by its input devices rather than by C x vdda / I, stays at 271 ps. At ff, 1.98 V, -40 C the current is low and the unit fast, and the ratio falls to 0.79. This is the same fault as the locked row full_scale_ratio (design review F1), listed in signoff/pending with the unit's MIM fraction.
+- pd_window has the same two wrong outcomes at ss, 1.62 V, 85 C as at slow_cold: the lead/lag window is made of gate delays and spreads past 150 ps on slow devices at low supply. It is listed in signoff/pending.
+- Every other row holds at every crossing, including the bias start-up over every local bias net and the VTC's linearity and headroom.
