@@ -35,6 +35,9 @@ ccode3 code3 0 10f
 ccode4 code4 0 10f
 cvalid valid 0 10f
 
+* A relative tolerance of 2e-3 cut the CPU of a 0.5 us copy of the agreement deck by 19%. It is set
+* so that the whole-circuit runs fit CI's time; its effect on the codes has not been compared.
+.option reltol=2e-3
 .tran {tperiod} {tend}
 .meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
 .meas tran bench_release when v(pd)={vddd/2} fall=1
