@@ -23,37 +23,60 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 1a35ada (2026-12-20, 8 cores, 97 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet; block benches use an ideal 5 uA branch current). The exceptions are marked: the ed_range figures come from `signoff sim signoff/alnar.toml ed_range --corner CORNER` after that run, on the bench as committed now, and the slow_cold wake-up time, from tools/codes.tcl as committed now, rerun on that run's record (the run's own post script stopped on the short record without printing it). Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit c6c22b4 (2026-12-20, 8 cores, 118 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet). In that run the wake-up runs at typical and slow_cold and the agreement runs of groups 2 and 3 were stopped by their 100-minute limit before they printed a figure, so those cells say "stopped"; the whole-circuit runs now cost more than the first circuit's (see Commands). Every block bench takes its current from the bias cell, whose branches give 5.09, 3.35 and 7.30 uA at typical, slow_cold and fast_hot. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| wakeup, pd release to valid | at most 2 us | 1.72 us | 2.40 us (unmet) | 1.72 us | wakeup (whole circuit, mid-scale DC) |
-| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB | no window (unmet) | 0.06 LSB | wakeup |
-| conversion, settled code against nominal | at most 2 LSB | 1.38 LSB (code 6.63 for 8) | no window (unmet) | 2.44 LSB (unmet) | wakeup |
-| active_power, vdda while converting | at most 1 mW | 1.22 mW (unmet) | | | wakeup |
-| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | 1.00, 1.55, 2.09 LSB by group (unmet) | | | agreement, dc_group 1 to 3 |
-| mean codes of the nine levels | 1, 2.75 ... 15 LSB | 0.4, 2.0, 3.5, 5.2, 6.7, 8.2, 9.7, 11.2, 12.9 | | | agreement |
-| pd_current, vdda in power-down, clock running | at most 2 uA | | | 4.05 uA (unmet) | powerdown (whole circuit) |
-| bias_startup, settling after pd release | at most 500 ns | 35.9 ns | 46.3 ns | 33.9 ns | bias_startup |
-| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.053 to 0.082 LSB | 0.060 to 0.117 LSB (unmet) | 0.042 to 0.070 LSB | array_inl |
-| vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 0.77 ps | 2.50 ps | 1.34 ps | vtc_linearity |
-| vtc_headroom, detector tail margin | at least 0 mV | 429 mV | 137 mV | 710 mV | vtc_linearity |
-| VTC ramp slope S | 0.1 V/ns at typical | 0.100 V/ns | 0.088 V/ns | 0.115 V/ns | vtc_linearity |
-| VTC supply current at 50 MHz | 135 uA budget | 125 uA | 121 uA | 132 uA | vtc_linearity |
-| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 5.67 ns | 3.24 ns | ed_range (after the CI run) |
-| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 52.4 ns | 37.4 ns | ed_range (after the CI run) |
-| excess-delay coarse step, fine step | 2 ns, 50 ps at typical | 2.03 ns, 50.0 ps | 2.58 ns, 64.3 ps | 1.89 ns, 45.8 ps | ed_range (after the CI run) |
-| ed_match, f-minus-r spread over codes | at most 2 ps | 11.5 ps (unmet) | 8.1 ps (unmet) | 15.2 ps (unmet) | ed_match |
-| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.011 LSB | 0.051 LSB (unmet) | ed_noise |
-| pd_window, wrong lead/lag outcomes | 0 | 0 | 4 (unmet) | 0 | pd_window |
+| wakeup, pd release to valid | at most 2 us | stopped | stopped | 1.72 us | wakeup (whole circuit, mid-scale DC) |
+| wakeup_code, code at valid against settled | at most 1 LSB | stopped | stopped | 0.00 LSB | wakeup |
+| conversion, settled code against nominal | at most 2 LSB | stopped | stopped | 2.06 LSB | wakeup |
+| settled mean code, 8 LSB input | 8 | stopped | stopped | 5.94 | wakeup |
+| f_wander, largest f arrival after valid | at most 0.5 ns | stopped | stopped | 3.23 ns | wakeup |
+| active_power, vdda while converting | at most 1 mW | stopped | | | wakeup |
+| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | 0.60, stopped, stopped LSB by group | | | agreement, dc_group 1 to 3 |
+| mean codes of the nine levels | 1, 2.75 ... 15 LSB | 0.5, 2.3, 3.9 (group 1); groups 2 and 3 stopped | | | agreement |
+| pd_current, vdda in power-down, clock running | at most 2 uA | | | 2.16 uA | powerdown (whole circuit) |
+| bias_startup, every local bias net within 2% | at most 500 ns | 315 ns | 416 ns | 296 ns | bias_startup |
+| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl |
+| full_scale_ratio, 16 x Delta x S / (0.222 x vdda) | 0.95 to 1.05 | 1.052 | 0.877 | 1.312 | vtc_line |
+| vtc_line_kick, f crossing with 16 units of line activity against none | at most 1 ps | 0.00 ps | 0.00 ps | 0.00 ps | vtc_line |
+| vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 1.05 ps | 1.22 ps | 1.14 ps | vtc_linearity |
+| vtc_headroom, detector tail margin | at least 0 mV | 426 mV | 199 mV | 610 mV | vtc_linearity |
+| VTC ramp slope S | 0.1 V/ns at typical | 0.102 V/ns | 0.057 V/ns | 0.172 V/ns | vtc_line |
+| ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 6.07 ns | -2.23 ns | 10.26 ns | loop_path |
+| f path outside the excess delay at full scale | | 10.2 ns | 16.3 ns | 7.1 ns | loop_path |
+| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 6.11 ns | 2.76 ns | ed_range |
+| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 74.1 ns | 26.5 ns | ed_range |
+| ed_match, f-minus-r spread over codes | at most 2 ps | 10.8 ps | not measured: the last code's output falls after the record | 9.5 ps | ed_match |
+| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.017 LSB | 0.043 LSB | ed_noise |
+| pd_window, wrong lead/lag outcomes | 0 | 0 | 2 | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
 | sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
-| dtc_clamps, wrong clamp outcomes | 0 | 0 | 1 (unmet) | 0 | dtc_tdc |
-| unit delay of the line | 250 ps at typical | 279 ps | 330 ps | 248 ps | dtc_tdc |
-| pair's fixed r/f offset | none planned | 120 ps | 349 ps | 49 ps | dtc_tdc |
-| line and sampler supply current at 50 MHz | 100 uA budget | 431 uA | 386 uA | 510 uA | dtc_tdc |
+| dtc_clamps, wrong clamp outcomes | 0 | 0 | 0 | 0 | dtc_tdc |
+| unit delay of the line | 250 ps at typical | 260 ps | 350 ps | 212 ps | dtc_tdc |
+| pair's fixed r/f offset | none planned | 101 ps | 293 ps | 44 ps | dtc_tdc |
 
-The whole circuit converts. From power-down it runs the bias wait, the coarse and fine search and 16 closed-loop cycles, and valid rises 1.72 us after pd falls at typical and fast_hot; the mean code over the 16 cycles after valid is within 0.06 LSB of the settled mean. At slow_cold valid rises 2.40 us after release, one whole search later, too late for the 2 us limit and for the bench's code windows. The codes are low by a gain error: the line's unit delay is 279 ps at typical where the ramp slope assumes 250 ps, so the codes follow a slope of 0.89 (doc/failures/dc-transfer-gain.md). In a diagnostic copy of the agreement deck at typical, the f edge swung about the clock edge by up to 2.4 ns for some 40 cycles after the loop closed, because the searched code starts the loop about nine fine steps off (doc/failures/loop-trial-offset.md); the codes and valid held through it. A cycle with a pulse in the loop costs about 20 s of CPU with few other runs and 35 to 40 s with eight side by side (doc/disturbances.md).
+Rows marked in signoff/pending are unmet; the table gives their best figures. The design review's table (doc/design_review.rst) says which run covers each finding, and the crossed corners are in doc/crossed_corners.md.
+
+### Power and leakage by block
+
+| Block | Active current at typical, 50 MHz | Bench | Power-down current at fast_hot |
+|---|---|---|---|
+| bias, three branches | 15.4 uA | bias_startup | 0.016 uA |
+| vtc | 125.8 uA | vtc_linearity | 0.133 uA |
+| delay_array and tdc_sampler | 488 uA | dtc_tdc | 0.422 uA (line), 1.098 uA (sampler) |
+| excess_delay | 78.6 uA | ed_range (coarse 1, fine 64) | 0.196 uA |
+| phase_detector | 18.4 uA | pd_window | 0.276 uA |
+| sum of the blocks | 727 uA | | 2.14 uA (bench leakage) |
+| whole circuit | stopped at typical | wakeup | 2.16 uA (bench powerdown) |
+
+The blocks add up to 727 uA at typical, against the 520 uA that the plan budgets; the line and sampler alone draw 488 uA. The whole circuit's figure at typical was not measured in this run (its wake-up run was stopped). The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on the circuits of that commit, because bench leakage has no row and CI does not run it. In power-down the blocks add up to 2.14 uA at fast_hot in bench leakage, each on its own supply, against 2.16 uA for the whole circuit in bench powerdown, where the blocks share vdda and the logic sets their state.
+
+The whole circuit converts at fast_hot: valid rises 1.72 us after pd falls, the first search finds its code, and the mean code is the same from valid on. It reads 5.94 for an 8 LSB input there, because 16 unit delays span 1.31 times the ramp's full scale (full_scale_ratio). At typical the first group of DC levels reads within 0.6 LSB of the nominal transfer. After valid the f edge arrives up to 3.2 ns off the clock edge at fast_hot, the wander that design review F10 found.
+
+Every local bias net now settles within 416 ns at slow_cold, inside the 640 ns bias wait: the line's starver nets have their own 30 uA branches, and the VTC and the excess delay boost their nets until timers of their own end the boost (doc/failures/line-bias-settling.md, vtc-bias-startup.md, ed-bias-startup.md). The wait stays at 32 cycles, which leaves no room for a restart within 2 us. Power-down current fell from 4.05 to 2.16 uA. Most of what remains is in the sampler's launch, run and mux inverters, whose standard-Vt pfets set the pair's timing (doc/failures/pd-logic-leakage.md).
+
+Full scale does not follow vdda. The line's unit delay is set by its input devices, and every sizing that made its nodes 80% MIM at 250 ps failed on the load of those devices (doc/failures/line-mim-fraction.md), while the ramp slope follows the bias cell's current. At slow_cold the loop at full scale, with the shortest excess delay, takes 2.2 ns longer than the clock period (doc/failures/ed-headroom-slow-cold.md).
 
 ## Commands
 
@@ -65,7 +88,16 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit 1a35ada took 97 minutes on 8 cores: the three agreement runs took about 70 minutes each, and the three wake-up runs, which signoff starts only after the 30 array_inl seeds, about 70 minutes more. A second clean-clone run, of commit ddc277a, took 76 minutes and ended SIGNOFF OPEN (every failing row on the pending list), 3 passed and 0 failed. Long runs that CI does not make are make targets whose results are recorded in doc/disturbances.md: `make overrange`, `make lostedge`, `make pdmid` and `make cpu`.
+CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit c6c22b4 took 118 minutes on 8 cores and ended SIGNOFF OPEN, 3 passed and 0 failed: the six whole-circuit runs ran into their 100-minute limit (the wake-up at fast_hot and agreement group 1 finished just before it), and the 30 array_inl seeds took 9 to 11 minutes each beside them, against 3 to 6 minutes before the line's benches took their current from the bias cell. The whole-circuit runs now use a relative tolerance of 2e-3 and a limit of 75 minutes, so that CI fits its 120 minutes; that setting was not yet run in a whole CI run. The next step is the one the design review set: devices leave the loop.
+
+Runs that CI does not make are make targets whose results are recorded in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossed` | each block's shortest bench at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
+| `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (not run yet) |
+| `make cpu` | the wake-up run's CPU accounting | doc/disturbances.md |
+| `make line-benches` | regenerates benches/dtc_tdc.sp and benches/array_inl.sp from tools/line_benches.tcl | |
 
 ## Tools
 
@@ -77,8 +109,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 |---|---|
 | circuits/ | one SPICE subcircuit a block; alnar.spice is the top that benches include |
 | rtl/ | alnar_ctrl.sv and its vector wrapper for d_cosim |
-| benches/ | ngspice testbenches; disturbances/ holds the long runs |
-| tools/ | measurement scripts (INL, code records) |
+| benches/ | ngspice testbenches; disturbances/ holds the long runs, crossed.toml the crossed corners |
+| tools/ | measurement scripts (INL, code records, f arrival) and the line benches' generator |
 | tests/ | tcltest cases for the measurements and the logic, planted faults in faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, tracking analysis, disturbance records, design failure notes |
