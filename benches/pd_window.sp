@@ -60,6 +60,7 @@ vacq acq_s 0 pwl(0 0 33n 0 33.1n {vddd})
 racq acq_s acq 500
 xacq vdda vddd rst acq ra fa alead alag aextra pd_case offset=0
 
+.option klu
 .tran 20p 62n
 
 * FIGURES

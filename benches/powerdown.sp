@@ -28,6 +28,7 @@ xadc vin vref clk pd code0 code1 code2 code3 code4 valid vdda 0 vddd 0 alnar
 * from early in the ramp, so every node is driven and the current is flat a few nanoseconds after the
 * supplies. The window starts five clock periods after the ramp. pd_drift_ua, the change from the five
 * periods before, shows whether a net is still charging from leakage alone.
+.option klu
 .tran 1n {5n + 15*tperiod}
 .meas tran i_early avg i(vdda) from={5n + 5*tperiod} to={5n + 10*tperiod}
 .meas tran i_vdda avg i(vdda) from={5n + 10*tperiod} to={5n + 15*tperiod}

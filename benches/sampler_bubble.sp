@@ -86,6 +86,7 @@ cw_therm14 therm14 0 10f
 cw_therm15 therm15 0 10f
 cw_therm16 therm16 0 10f
 
+.option klu
 .tran 20p 90n
 
 * CHECKS

@@ -100,7 +100,7 @@ xload_tap16_q tap16_q 0 0 vdda vdda tap_load16_q sky130_fd_sc_hd__inv_2
 xload_end_q line_end_q 0 0 vdda vdda end_load_q sky130_fd_sc_hd__inv_2
 xload_rep_q replica_out_q 0 0 vdda vdda rep_load_q sky130_fd_sc_hd__inv_2
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 5p 64n 0 50p
 
 * FIGURES

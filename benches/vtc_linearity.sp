@@ -119,7 +119,7 @@ xlf9 f_out9 0 0 vdda vdda f_load9 sky130_fd_sc_hd__inv_1
 cw_r9 r_out9 0 10f $ wire estimate
 cw_f9 f_out9 0 10f $ wire estimate
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 5p 45n 0 10p
 
 * FIT

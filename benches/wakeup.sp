@@ -35,9 +35,10 @@ ccode3 code3 0 10f
 ccode4 code4 0 10f
 cvalid valid 0 10f
 
-* A relative tolerance of 2e-3 cut the CPU of a 0.5 us copy of the agreement deck by 19%. It is set
-* so that the whole-circuit runs fit CI's time; its effect on the codes has not been compared.
-.option reltol=2e-3
+* KLU and a relative tolerance of 2e-3 keep the whole-circuit runs inside CI's time. KLU took a 1.5 us
+* wake-up at typical from 845 s to 488 s of CPU with the same supply current to 0.05%. The tolerance
+* cut a 0.5 us copy of the agreement deck by 19%; its effect on the codes has not been compared.
+.option reltol=2e-3 klu
 .tran {tperiod} {tend}
 .meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
 .meas tran bench_release when v(pd)={vddd/2} fall=1
