@@ -5,7 +5,8 @@ module alnar_ctrl #(
   parameter int BIAS_WAIT = 32,        // cycles from pd release to the first trial
   parameter int VALID_WAIT = 16,       // closed-loop cycles before valid
   parameter int KI = 1,                // integral step, fine codes
-  parameter int KP = 2                 // proportional step, fine codes
+  parameter int KP = 2,                // proportional step, fine codes
+  parameter int FEED_FORWARD = 5       // fine codes per LSB of output code
 ) (
   input  logic        clk,
   input  logic        pd,
@@ -18,25 +19,20 @@ module alnar_ctrl #(
   output logic        rst,
   output logic        acq,
   output logic [3:0]  coarse,
-  output logic [6:0]  fine,            // Gray code
+  output logic [7:0]  fine,            // Gray code
   output logic [4:0]  code,
   output logic        valid
 );
 
-  // Every register runs on the falling clock edge. The loop holds its f edge near the rising
-  // edge, so lead, lag, done and therm have settled half a period before they are sampled, and a
-  // new excess-delay code is captured by the pass that starts after the next rising edge.
+  // Power-down, the search and the outputs run on the falling clock edge. Tracking runs on the
+  // toggles of done, so its sampling and its new code keep their place in the loop's own pass when
+  // the loop moves against the clock. done toggles once a pass, so tracking has two register banks,
+  // one on each edge of done, each taking its state from the other.
 
   typedef enum logic [2:0] {BIAS, LAUNCH, RETURN, JUDGE, CLOSE, TRACK} state_t;
 
-  // POWER-DOWN RELEASE
-  logic [1:0] release_sync;
-
-  always_ff @(negedge clk or posedge pd)
-    if (pd) release_sync <= 2'b00;
-    else    release_sync <= {release_sync[0], 1'b1};
-
-  assign pd_a = ~release_sync[1];
+  localparam int FINE_TOP = 255;
+  localparam int FINE_MID = 128;
 
   // THERMOMETER DECODE
   // Leading ones from therm[1]; a bubble ends the count, as in the sampler's tap select.
@@ -52,48 +48,87 @@ module alnar_ctrl #(
     return count;
   endfunction
 
-  // STATE
+  function automatic logic [7:0] clamp_fine(input int value);
+    if (value < 0) return 8'd0;
+    if (value > FINE_TOP) return 8'd255;
+    return 8'(value);
+  endfunction
+
+  function automatic logic [7:0] to_gray(input logic [7:0] b);
+    return b ^ (b >> 1);
+  endfunction
+
+  // POWER-DOWN RELEASE
+  logic [1:0] release_sync;
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) release_sync <= 2'b00;
+    else    release_sync <= {release_sync[0], 1'b1};
+
+  assign pd_a = ~release_sync[1];
+
+  // SEARCH AND LOCK STATE
   state_t      state;
   logic [5:0]  cycles;
-  logic [3:0]  step;                   // 10..7 coarse bits 3..0, 6..0 fine bits
+  logic [3:0]  step;                   // 11..8 coarse bits 3..0, 7..0 fine bits
   logic [3:0]  coarse_code;
-  logic [6:0]  integral;
-  logic signed [1:0] kick;
+  logic [7:0]  search_fine;
   logic        done_seen;
-  logic        done_last;
+  logic        track;                  // releases the tracking banks
+  logic [1:0]  deficit;                // clock cycles without a pass, net
+
+  // Tracking state as the clock domain sees it, two flops deep
+  logic [1:0]  passes_sync [2];
+  logic [1:0]  passes_last;
+  logic [1:0]  ends_sync;
+
+  logic        pass_gray_rise, pass_gray_fall;
+  logic        at_end;
+  logic [4:0]  loop_code;
 
   // A trial is late when its pulse has not come back through the sampler, or came back lagging.
+  // done can toggle before the returning f edge, and lag follows that edge, so a pulse arriving
+  // just before the judging edge would pass as on time. It is also judged late while it has
+  // written no code and shows no lead. Below 1 LSB this moves the searched code a window early.
   logic late;
-  assign late = (done == done_seen) || lag;
+  assign late = (done == done_seen) || lag || (!lead && !therm[1]);
 
-  logic signed [1:0] decision;
-  assign decision = lead ? 2'sd1 : (lag ? -2'sd1 : 2'sd0);
-
-  function automatic logic [6:0] clamp_add(input logic [6:0] base, input logic signed [1:0] d,
-                                           input int gain);
-    int next;
-    next = int'(base) + gain * int'(d);
-    if (next < 0) next = 0;
-    if (next > 127) next = 127;
-    return 7'(next);
+  // Passes since the last falling clock edge, from the two-bit Gray count of done toggles
+  function automatic logic [1:0] gray_count(input logic [1:0] g);
+    return {g[1], g[1] ^ g[0]};
   endfunction
+
+  logic [1:0] new_passes;
+  assign new_passes = gray_count(passes_sync[1]) - gray_count(passes_last);
+
+  always_ff @(negedge clk or posedge pd)
+    if (pd) begin
+      passes_sync[0] <= '0;
+      passes_sync[1] <= '0;
+      ends_sync <= '0;
+    end else begin
+      passes_sync[0] <= {pass_gray_fall, pass_gray_rise};
+      passes_sync[1] <= passes_sync[0];
+      ends_sync <= {ends_sync[0], at_end};
+    end
 
   always_ff @(negedge clk or posedge pd)
     if (pd) begin
       state <= BIAS;
       cycles <= '0;
-      step <= 4'd10;
+      step <= 4'd11;
       coarse_code <= 4'b1000;
-      integral <= 7'b1000000;
-      kick <= '0;
+      search_fine <= 8'(FINE_MID);
       done_seen <= 1'b0;
-      done_last <= 1'b0;
+      track <= 1'b0;
+      deficit <= '0;
+      passes_last <= '0;
       rst <= 1'b1;
       acq <= 1'b0;
       code <= '0;
       valid <= 1'b0;
     end else begin
-      done_last <= done;
+      passes_last <= passes_sync[1];
 
       case (state)
         BIAS: begin
@@ -118,30 +153,31 @@ module alnar_ctrl #(
         JUDGE: begin
           rst <= 1'b1;
           state <= LAUNCH;
-          if (step >= 4'd7) begin
-            if (late) coarse_code[2'(step - 4'd7)] <= 1'b0;
-            if (step != 4'd7) coarse_code[2'(step - 4'd8)] <= 1'b1;
+          if (step >= 4'd8) begin
+            if (late) coarse_code[2'(step - 4'd8)] <= 1'b0;
+            if (step != 4'd8) coarse_code[2'(step - 4'd9)] <= 1'b1;
           end else begin
-            if (late) integral[step[2:0]] <= 1'b0;
-            if (step != 4'd0) integral[step[2:0] - 3'd1] <= 1'b1;
+            if (late) search_fine[step[2:0]] <= 1'b0;
+            if (step != 4'd0) search_fine[step[2:0] - 3'd1] <= 1'b1;
           end
 
           if (step != 4'd0) step <= step - 4'd1;
           else state <= CLOSE;
         end
 
-        // The last injected pulse is left circulating. A search that ends at either end of the
-        // fine range has found no code and starts again.
+        // One more pulse is injected with the searched code and left circulating. A search that
+        // ends at either end of the fine range has found no code and starts again.
         CLOSE: begin
-          step <= 4'd10;
-          if (integral == 7'd0 || integral == 7'd127) begin
+          step <= 4'd11;
+          if (search_fine == 8'd0 || search_fine == 8'(FINE_TOP)) begin
             coarse_code <= 4'b1000;
-            integral <= 7'b1000000;
+            search_fine <= 8'(FINE_MID);
             state <= LAUNCH;
           end else if (acq) begin
             acq <= 1'b0;
             cycles <= '0;
-            kick <= '0;
+            deficit <= '0;
+            track <= 1'b1;
             state <= TRACK;
           end else begin
             rst <= 1'b0;
@@ -150,20 +186,25 @@ module alnar_ctrl #(
         end
 
         TRACK: begin
-          code <= leading_ones(therm);
+          code <= loop_code;
           if (cycles != 6'(VALID_WAIT)) cycles <= cycles + 6'd1;
           valid <= (cycles == 6'(VALID_WAIT));
-          integral <= clamp_add(integral, decision, KI);
-          kick <= decision;
 
           // LOCK MONITOR
-          if ((cycles != 0 && done == done_last) || extra ||
-              integral == 7'd0 || integral == 7'd127) begin
+          // A pass that comes late across a falling edge shows as none and then two, so the
+          // count is netted over cycles, and only a net shortfall of two restarts.
+          if (cycles >= 6'd2) begin
+            if (new_passes == 2'd0 && deficit != 2'd3) deficit <= deficit + 2'd1;
+            if (new_passes >= 2'd2 && deficit != 2'd0) deficit <= deficit - 2'd1;
+          end
+
+          if ((cycles >= 6'd2 && new_passes == 2'd0 && deficit != 2'd0) || extra ||
+              ends_sync[1]) begin
             valid <= 1'b0;
             rst <= 1'b1;
+            track <= 1'b0;
             coarse_code <= 4'b1000;
-            integral <= 7'b1000000;
-            kick <= '0;
+            search_fine <= 8'(FINE_MID);
             state <= LAUNCH;
           end
         end
@@ -174,17 +215,95 @@ module alnar_ctrl #(
       if (pd_a) begin
         state <= BIAS;
         cycles <= '0;
+        track <= 1'b0;
         rst <= 1'b1;
         acq <= 1'b0;
         valid <= 1'b0;
       end
     end
 
-  // EXCESS-DELAY CODE
-  logic [6:0] fine_binary;
+  // TRACKING BANKS
+  // Bank rise runs on the rising edge of done and bank fall on the falling edge, and each takes its
+  // state from the other, never through a mux on done. At each toggle therm still holds the code
+  // of the pulse before, and the new code is taken by the pass that leaves the sampler just after
+  // this toggle. The first toggle after close still sees the injected pulse's empty thermometer,
+  // so the integral is loaded at the second.
+  typedef struct packed {
+    logic [1:0] stage;                 // 0 idle, 1 first toggle seen, 2 integral loaded
+    logic [7:0] integral;
+    logic [7:0] fine;
+    logic [4:0] code;
+    logic       at_end;
+  } bank_t;
 
-  assign fine_binary = clamp_add(integral, kick, KP);
-  assign fine = fine_binary ^ (fine_binary >> 1);
+  function automatic bank_t advance(input bank_t from, input logic [16:1] t, input logic early,
+                                    input logic slow, input logic [7:0] searched);
+    bank_t next;
+    int decision, integral, feed_forward;
+
+    next = from;
+    next.code = leading_ones(t);
+    feed_forward = FEED_FORWARD * int'(next.code);
+    decision = early ? 1 : (slow ? -1 : 0);
+
+    case (from.stage)
+      2'd0: begin
+        next.stage = 2'd1;
+        next.integral = searched;
+        next.fine = searched;
+      end
+      2'd1: begin
+        next.stage = 2'd2;
+        next.integral = clamp_fine(int'(searched) + feed_forward);
+        next.fine = searched;
+      end
+      default: begin
+        integral = int'(from.integral) + KI * decision;
+        next.integral = clamp_fine(integral);
+        next.fine = clamp_fine(integral + KP * decision - feed_forward);
+        next.at_end = (integral <= 0) || (integral >= FINE_TOP);
+      end
+    endcase
+    return next;
+  endfunction
+
+  bank_t rise_bank, fall_bank;
+  logic  bank_reset;
+
+  assign bank_reset = pd | ~track;
+
+  always_ff @(posedge done or posedge bank_reset)
+    if (bank_reset) rise_bank <= '0;
+    else            rise_bank <= advance(fall_bank, therm, lead, lag, search_fine);
+
+  always_ff @(negedge done or posedge bank_reset)
+    if (bank_reset) fall_bank <= '0;
+    else            fall_bank <= advance(rise_bank, therm, lead, lag, search_fine);
+
+  // The muxes follow done, so they may show the older bank for a gate delay after a toggle.
+  logic [1:0] latest_stage;
+  logic [7:0] latest_fine;
+
+  assign latest_stage = done ? rise_bank.stage : fall_bank.stage;
+  assign latest_fine = done ? rise_bank.fine : fall_bank.fine;
+  assign loop_code = done ? rise_bank.code : fall_bank.code;
+  assign at_end = rise_bank.at_end | fall_bank.at_end;
+
+  // One Gray bit toggles on each edge of done, so the clock domain counts passes without a race.
+  always_ff @(posedge done or posedge pd)
+    if (pd) pass_gray_rise <= 1'b0;
+    else    pass_gray_rise <= ~pass_gray_rise;
+
+  always_ff @(negedge done or posedge pd)
+    if (pd) pass_gray_fall <= 1'b0;
+    else    pass_gray_fall <= ~pass_gray_fall;
+
+
+  // EXCESS-DELAY CODE
+  logic [7:0] fine_binary;
+
+  assign fine_binary = (track && latest_stage != 2'd0) ? latest_fine : search_fine;
+  assign fine = to_gray(fine_binary);
   assign coarse = coarse_code;
 
 endmodule

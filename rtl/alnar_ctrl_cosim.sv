@@ -7,12 +7,12 @@ module alnar_ctrl_cosim #(
   parameter int BIAS_WAIT = 32
 ) (
   input  wire [0:21] din,             // clk pd lead lag extra done therm1..therm16
-  output wire [0:19] dout             // pd_a rst acq coarse0..3 fine0..6 code0..4 valid
+  output wire [0:20] dout             // pd_a rst acq coarse0..3 fine0..7 code0..4 valid
 );
 
   logic [16:1] therm;
   logic [3:0] coarse;
-  logic [6:0] fine;
+  logic [7:0] fine;
   logic [4:0] code;
   logic pd_a, rst, acq, valid;
 
@@ -27,7 +27,7 @@ module alnar_ctrl_cosim #(
   );
 
   assign dout = {pd_a, rst, acq, coarse[0], coarse[1], coarse[2], coarse[3],
-                 fine[0], fine[1], fine[2], fine[3], fine[4], fine[5], fine[6],
+                 fine[0], fine[1], fine[2], fine[3], fine[4], fine[5], fine[6], fine[7],
                  code[0], code[1], code[2], code[3], code[4], valid};
 
 endmodule
