@@ -58,10 +58,14 @@ module plant_tb;
   real setup_min = 1e9, hold_min = 1e9;
   logic watch_margins = 0;
 
+  // A change that comes with rst clears the pulse it would spoil, so it is not counted.
   always @(fine or coarse) begin
-    if (watch_margins && $realtime - last_entry < hold_min * 1000.0)
-      hold_min = ($realtime - last_entry) / 1000.0;
-    last_change = $realtime;
+    #1;
+    if (watch_margins && !rst && $realtime - 1 - last_entry < hold_min * 1000.0) begin
+      hold_min = ($realtime - 1 - last_entry) / 1000.0;
+      if ($test$plusargs("debug")) $display("%0.2f hold %0.2f ns", $realtime / 1000.0, hold_min);
+    end
+    last_change = $realtime - 1;
   end
 
   function automatic real excess_ns(input realtime t);
@@ -211,7 +215,7 @@ module plant_tb;
   int slips = 0;
   logic valid_seen = 0;
 
-  always @(posedge rst) if (valid_seen) restarts++;
+  always @(negedge valid) if (valid_seen) restarts++;
 
   task automatic hold_check(input int cycles, input string label);
     int dropped;
@@ -259,24 +263,26 @@ module plant_tb;
         hold_check(250, "steps");
       end
 
-    // 10% over range for 3 us from the starting level, then back
+    // 10% over range from the starting level for 3 us. The pulse in flight is lost 1 us into the
+    // overload, so the loop restarts while the clamp holds code 16.
     else if (scenario == "overrange") begin
-        t_step1 = $realtime + 1e6;
-        u_step1 = 17.6;
-        t_step2 = t_step1 + 3e6;
-        u_step2 = u_start;
-        hold_check(50, "before");
-        #(t_step2 - $realtime);
-        valid_seen = 0;
-        watch_margins = 0;
-        #2500000;
-        if (!valid) $display("FAIL: no valid 2.5 us after the overload");
-        else begin
-          valid_seen = 1;
-          watch_margins = 1;
-          hold_check(200, "after");
-        end
+      t_step1 = $realtime + 1e6;
+      u_step1 = 17.6;
+      t_step2 = t_step1 + 3e6;
+      u_step2 = u_start;
+      hold_check(50, "before");
+      #1000000;
+      generation++;
+      #(t_step2 - $realtime);
+      $display("overload: restarts=%0d valid=%b code=%0d", restarts, valid, code);
+      watch_margins = 0;
+      #2500000;
+      if (!valid) $display("FAIL: no valid 2.5 us after the overload");
+      else begin
+        watch_margins = 1;
+        hold_check(200, "after");
       end
+    end
 
     // -6 dBFS about mid-scale
     else if (scenario == "tone") begin
