@@ -14,11 +14,11 @@ abridge_in [clk_buffered pd lead lag extra done therm1 therm2 therm3 therm4 ther
 + d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16] alnar_bridge_in
 actrl [d_clk d_pd d_lead d_lag d_extra d_done d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8
 + d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16]
-+ [d_pd_a d_rst d_acq d_c0 d_c1 d_c2 d_c3 d_g0 d_g1 d_g2 d_g3 d_g4 d_g5 d_g6
++ [d_pd_a d_rst d_acq d_c0 d_c1 d_c2 d_c3 d_g0 d_g1 d_g2 d_g3 d_g4 d_g5 d_g6 d_g7
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_valid] alnar_ctrl_logic
-abridge_out [d_pd_a d_rst d_acq d_c0 d_c1 d_c2 d_c3 d_g0 d_g1 d_g2 d_g3 d_g4 d_g5 d_g6
+abridge_out [d_pd_a d_rst d_acq d_c0 d_c1 d_c2 d_c3 d_g0 d_g1 d_g2 d_g3 d_g4 d_g5 d_g6 d_g7
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_valid]
-+ [l_pd_a l_rst l_acq l_c0 l_c1 l_c2 l_c3 l_g0 l_g1 l_g2 l_g3 l_g4 l_g5 l_g6
++ [l_pd_a l_rst l_acq l_c0 l_c1 l_c2 l_c3 l_g0 l_g1 l_g2 l_g3 l_g4 l_g5 l_g6 l_g7
 + l_code0 l_code1 l_code2 l_code3 l_code4 l_valid] alnar_bridge_out
 .model alnar_bridge_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 .model alnar_bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
@@ -38,6 +38,7 @@ xbuffer_g3 l_g3 vssd vssd vddd vddd g3 sky130_fd_sc_hd__buf_1
 xbuffer_g4 l_g4 vssd vssd vddd vddd g4 sky130_fd_sc_hd__buf_1
 xbuffer_g5 l_g5 vssd vssd vddd vddd g5 sky130_fd_sc_hd__buf_1
 xbuffer_g6 l_g6 vssd vssd vddd vddd g6 sky130_fd_sc_hd__buf_1
+xbuffer_g7 l_g7 vssd vssd vddd vddd g7 sky130_fd_sc_hd__buf_1
 xbuffer_code0 l_code0 vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbuffer_code1 l_code1 vssd vssd vddd vddd code1 sky130_fd_sc_hd__buf_2
 xbuffer_code2 l_code2 vssd vssd vddd vddd code2 sky130_fd_sc_hd__buf_2
@@ -55,8 +56,8 @@ xsampler vdda vssa rst r_phase f_phase r_sampler f_sampler clear line_in tap0 ta
 + tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 done tdc_sampler
-xexcess vdda vssa ib_ed rst pd_a r_sampler f_sampler c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_excess f_excess
-+ excess_delay
+xexcess vdda vssa ib_ed rst pd_a clear r_sampler f_sampler c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0 r_excess
++ f_excess excess_delay
 
 * WIRE ESTIMATES
 cw_r_excess r_excess vssa 10f
