@@ -6,7 +6,8 @@ module alnar_ctrl #(
   parameter int VALID_WAIT = 16,       // closed-loop cycles before valid
   parameter int KI = 1,                // integral step, fine codes
   parameter int KP = 2,                // proportional step, fine codes
-  parameter int FEED_FORWARD = 5       // fine codes per LSB of output code
+  parameter int FEED_FORWARD = 5,      // fine codes per LSB of output code
+  parameter int SLOPE_GAIN = 1         // feed-forward repeats of the last change of the code
 ) (
   input  logic        clk,
   input  logic        pd,
@@ -241,9 +242,12 @@ module alnar_ctrl #(
     bank_t next;
     int decision, integral, feed_forward;
 
+    // The code reaches the excess delay two passes after the input that made it, so its last
+    // change is added again to cover the pass in between.
     next = from;
     next.code = leading_ones(t);
-    feed_forward = FEED_FORWARD * int'(next.code);
+    feed_forward = FEED_FORWARD *
+                   (int'(next.code) + SLOPE_GAIN * (int'(next.code) - int'(from.code)));
     decision = early ? 1 : (slow ? -1 : 0);
 
     case (from.stage)
@@ -254,7 +258,7 @@ module alnar_ctrl #(
       end
       2'd1: begin
         next.stage = 2'd2;
-        next.integral = clamp_fine(int'(searched) + feed_forward);
+        next.integral = clamp_fine(int'(searched) + FEED_FORWARD * int'(next.code));
         next.fine = searched;
       end
       default: begin

@@ -16,8 +16,7 @@ array set corner {
 # Cases that fail today. They run with -constraints knownMiss.
 set known_miss {
     margin-fast_hot
-    steps-typical steps-slow_cold
-    tone-1MHz-typical tone-1MHz-slow_cold
+    steps-slow_cold
 }
 foreach name $known_miss {
     puts "known miss: rtl-$name"

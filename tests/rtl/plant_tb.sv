@@ -165,6 +165,7 @@ module plant_tb;
     wait_until(t_done);
     if (mine != generation) return;
     done = ~done;
+    if ($test$plusargs("arrivals") && valid) $display("%0.2f done settled=%0.2f u=%0.2f held=%0d", t_done / 1000.0, (t_done - f_phase) / 1000.0 - step_scale * DECISION, width - (width - held), held);
     if ($test$plusargs("debug")) $display("%0.2f pass r=%0.2f f=%0.2f done=%b width=%0.2f inj=%b", $realtime/1000.0, r_phase/1000.0, f_phase/1000.0, done, width, injected);
     wait_until(r_sampler);
     if (mine != generation) return;
@@ -200,6 +201,7 @@ module plant_tb;
     if (x > 10.0) x = x - 20.0;
     if (armed) extra = 1;
     armed = 1;
+    if ($test$plusargs("arrivals") && valid) $display("%0.2f x=%0.3f u=%0.2f fine=%0d", t / 1000.0, x, input_at(t), gray_to_binary(fine));
     if (watch_arrivals) begin
       arrivals++;
       if ((x < 0 ? -x : x) > arrival_peak) arrival_peak = (x < 0 ? -x : x);
