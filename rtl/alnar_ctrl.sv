@@ -294,13 +294,17 @@ module alnar_ctrl #(
   assign at_end = rise_bank.at_end | fall_bank.at_end;
 
   // One Gray bit toggles on each edge of done, so the clock domain counts passes without a race.
-  always_ff @(posedge done or posedge pd)
-    if (pd) pass_gray_rise <= 1'b0;
-    else    pass_gray_rise <= ~pass_gray_rise;
+  // rst clears them as well, because done may not move at all before the loop first runs.
+  logic count_reset;
+  assign count_reset = pd | rst;
 
-  always_ff @(negedge done or posedge pd)
-    if (pd) pass_gray_fall <= 1'b0;
-    else    pass_gray_fall <= ~pass_gray_fall;
+  always_ff @(posedge done or posedge count_reset)
+    if (count_reset) pass_gray_rise <= 1'b0;
+    else             pass_gray_rise <= ~pass_gray_rise;
+
+  always_ff @(negedge done or posedge count_reset)
+    if (count_reset) pass_gray_fall <= 1'b0;
+    else             pass_gray_fall <= ~pass_gray_fall;
 
 
   // EXCESS-DELAY CODE
