@@ -1,49 +1,86 @@
 # Excess-delay tracking and edge plan
 
-The loop period is set by the f edge: excess delay, VTC, phase detector and the replica path of the DTC/TDC. The excess-delay code is held so that the f edge returns to the phase detector at the rising clock edge. This note gives the recurrence of that bang-bang loop, the edges on which the code changes and is captured, and the acquisition trial.
+The loop period is set by the f edge: excess delay, VTC, phase detector and the replica path of the DTC/TDC. alnar_ctrl holds the f arrival at the phase detector on the rising clock edge by stepping the excess delay. Acquisition chooses the coarse code and a starting fine code. Tracking then moves only the fine code, which is the sum of three terms:
+
+    fine = integral + KP b - FF (d + SLOPE (d - d_before))
+
+Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is the output code of the pulse before and d_before the one before that. The integral moves by KI on every decision. The feed-forward takes the input swing out of the fine range, because the f path through the VTC grows by Delta for every LSB of input, and Delta is about five fine steps at every corner (5.6, 5.1 and 5.4 measured). The integral carries only what the feed-forward misses: the ratio's residue, drift and the search's error. A fine integral at either end of its range starts a new coarse search.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| KI | 1 | integral step, fine codes a decision |
+| KP | 2 | proportional step, fine codes |
+| FEED_FORWARD | 5 | fine codes an LSB of output code |
+| SLOPE_GAIN | 1 | repeats of the code's last change |
+| BIAS_WAIT | 32 | cycles from pd release to the first trial |
+| VALID_WAIT | 16 | closed-loop cycles before valid |
+
+The fine code has 8 bits (fine[7:0]), Gray-coded on the wires. The feed-forward spans 80 codes over the 16 LSB range and the search leaves the integral anywhere in a coarse step (about 41 codes), which 7 bits could not hold.
 
 ## Edge plan
 
-All of alnar_ctrl runs on the falling clock edge.
+Power-down release, the search, the lock monitor and the output register (code, valid) run on the falling clock edge. Tracking runs on the toggles of done, so that its sampling and its new code keep their place in the loop's own pass when the loop moves against the clock, as it does for two passes after every input step. done toggles once a pass, at the start of the TDC phase, so tracking has two register banks, one clocked on each edge of done, each taking its state from the other. Nothing in the data path is muxed on done. Only the outputs are, and they may show the older bank for a gate delay after a toggle, well before the excess delay takes the code.
 
-| Event | When, at typical | Source |
+At a toggle of done, therm still holds the code of the pulse before (it is written when the sample is taken, near the f edge leaving the sampler, and held through the next DTC phase). lead and lag are sampled at the same toggle. The new code is taken by the pass that leaves the sampler just after the toggle, each chain at its own entry edge (r_sampler, f_sampler). The code must therefore be settled before r_sampler and stay until f_sampler has entered.
+
+We measured the sampler's edges against done in a copy of the loop_path deck (u = 16, passes one to three, circuits of this branch, excess delay of the previous revision). slow_cold is given only if that run finished.
+
+| Edge | typical | fast_hot |
 |---|---|---|
-| f reaches the phase detector | rising clock edge, within the lead/lag window | loop |
-| lead, lag settle | about 0.2 ns after f | phase detector flip-flops |
-| therm settles, done toggles | about 2.3 ns after f (replica path and sampler) | tdc_sampler |
-| r enters the excess delay | rising edge -2.75 ns to +1.5 ns (W3 of 17 LSB to 0) | tdc_sampler r_out |
-| excess-delay code captured | on that r edge | excess_delay latches |
-| lead, lag, done, therm sampled; new code driven | falling clock edge | alnar_ctrl |
+| r into the sampler to done, code 0 held | 2.03 ns | 1.59 ns |
+| done to r_sampler (r enters the excess delay) | 1.37 ns (1.57 ns with code 16 held) | 1.02 ns (1.18 ns) |
+| done to f_sampler, W3 of about 15 LSB | 5.16 ns | 3.50 ns |
+| therm written, before f_sampler | 0.11 ns | 0.07 ns |
+| f into the phase detector to f_sampler | 3.23 ns | 2.50 ns |
+| f into the phase detector to lead or lag | 0.40 ns | 0.34 ns |
 
-The code is therefore driven 8.5 ns or more after the capture of the pass under way and 7.25 ns or more before the capture of the next pass. At slow_cold the offsets around the rising edge grow by 1.67 (line and sampler), so the margins are 7.5 ns and 5.4 ns. At fast_hot they shrink. Both extreme corners keep more than the 1 ns that the plan requires. The figures are from the plan's timing numbers; the transistor runs that confirm them are listed in the README.
+The path from a toggle of done to the excess delay's code inputs (input bridge 10 ps, half of the output bridge's 100 ps edge, a kit buf_1) is about 0.2 ns. The margins are then:
 
-Because the r edge that captures the code always precedes the falling edge of the same period, r and f of one pulse see one code, and the Gray coding of the fine bits is not needed for safe capture. It is kept, so that a capture that ever lands on a change sees at most one bit in motion for integral steps.
+| Margin | typical | slow_cold (x1.67) | fast_hot (x0.61) | fast_hot, measured |
+|---|---|---|---|---|
+| code settled before r enters | 1.17 ns | 2.0 ns | 0.71 ns | 0.85 ns |
+| code held after f enters, steady state | 14.8 ns | 11.4 ns | 16.9 ns | 16.5 ns |
+
+The fast_hot setup margin is below the 1 ns that the plan requires and is kept as an open failure. Only the sampler's relaunch separates done from r_sampler, so the cure is a later done or a later capture in the excess delay, not a change in the logic.
+
+Because done and lag are both tied to the pulse, the decision seen at done(k) is that of arrival k when lag has settled by then, and that of arrival k-1 otherwise. done comes (2 - e - u) Delta + 1.1 ns after lag at typical, so the decision is one pass older above about 5 LSB. The recurrence below takes this into account. Near that input, lag can change as done samples it. Either value is a valid decision, so the synchroniser a clean crossing would need is not fitted.
+
+## Close and restart
+
+The feed-forward is zero during acquisition, because each trial pulse already carries the input through the VTC. The search ends by injecting one more pulse with the searched code and leaving it circulating. At the first toggle of done after close, therm still holds the injected pulse's empty code, so the code stays at the searched one. At the second toggle therm holds the first returned code d1, and the integral is loaded with the searched code plus FF d1, so the driven code is still the searched one. Every restart goes through the same search and close, so no code held from before is ever used.
+
+## Lock monitor
+
+The clock domain counts passes through a two-bit Gray count, one bit toggled on each edge of done. A pass that moves across a falling clock edge shows as no pass in one cycle and two in the next, so the count is netted over cycles. A net shortfall of two passes, an extra f edge (the phase detector's extra flag) or an integral at either end drops valid and restarts the search. A search whose fine code ends at 0 or 255 has found no code and starts again.
 
 ## Recurrence
 
-Let x[k] be the arrival time of f at the phase detector minus the k-th rising clock edge, n[k] the fine code driven at the falling edge after arrival k, s the fine step (50 ps at typical) and n* the code at which the loop period equals the clock period. The pass that starts just after arrival k captures n[k-1], since n[k] is driven only later. So
+Let x[k] be the f arrival at the phase detector against the k-th rising clock edge, s the fine step and N0 the code at which the period is exact at u = 0. The pass that leaves the sampler after arrival k carries the code driven at done(k), and its pulse takes u[k+1] through the VTC:
 
-    x[k+1] = x[k] + s (n[k-1] - n*)
-    b[k]   = +1 if x[k] < -100 ps (lead), -1 if x[k] > +100 ps (lag), else 0
-    i[k]   = i[k-1] + KI b[k]
-    n[k]   = i[k] + KP b[k]
+    x[k+1] = x[k] + s (fine[k] - N0) + Delta u[k+1]
+    fine[k] = i[k] + KP b - FF (d[k-1] + SLOPE (d[k-1] - d[k-2]))
+    i[k]    = i[k-1] + KI b
+    d[k]    = floor(W3[k]),  W3[k] = W3[k-1] + u[k] - d[k-1]
 
-The decision-to-effect latency is one cycle. The plant integrates, so the loop is of type 2 and needs the proportional kick for damping. We iterated the recurrence in Tcl for a DC input (n* = 70.3), starting 300 ps off:
+with b taken from x[k] or x[k-1] as described above. d[k-1] reflects u[k-1], so the feed-forward acts two passes late. A step of dU then leaves 2 dU Delta uncompensated for two passes (7.8 ns for 1 to 15 LSB at typical, 11.9 ns at slow_cold). With SLOPE = 0 that error stays and the integral has to walk it back at one step a cycle. With SLOPE = 1 the third pass takes half of it back at once. The feed-forward quantises the input to whole codes, so it adds the delta-sigma error e (0 to 1 LSB, shaped by 1 - z^-1) times Delta to the arrival. The ratio's error (FF 5 against 5.6, 5.1 and 5.4) leaves 0.6, 0.1 and 0.4 fine steps a pass for every LSB the input has moved since the search, which the integral carries.
 
-| KI | KP | latency | peak abs(x) after settling |
-|---|---|---|---|
-| 1 | 2 | 1 cycle | 425 ps |
-| 1 | 2 | 2 cycles | 17 to 23 ns (slips) |
-| 1 | 2 | 3 cycles | over 90 ns (slips) |
-| 1 | 4 | 2 cycles | about 1 ns |
+We iterated this in Tcl (tools/recurrence.tcl, `tclsh tools/recurrence.tcl`, tests in tests/recurrence.test) for 600 passes from an arrival 0.3 ns off, with KI = 1 and KP = 2. The peak leaves out the first 20 passes. A slip is an arrival more than half a period off.
 
-With one cycle of latency, KI = 1 and KP = 2 hold the arrival within about 0.4 ns, which is far inside half a period. A second cycle of latency would need a larger proportional step. alnar_ctrl therefore uses KI = 1 and KP = 2, and the edge plan above keeps the latency at one cycle.
+| Case | Feed-forward | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| DC 1 LSB | code and its last change | 0.12 ns | 0.13 ns | 0.11 ns |
+| DC 8 LSB | code and its last change | 0.21 ns | 0.62 ns | 0.24 ns |
+| DC 15 LSB | code and its last change | 0.45 ns | 0.66 ns | 0.16 ns |
+| steps 1 to 15 to 1 | code and its last change | 8.92 ns | slips (pass 50) | 4.66 ns |
+| steps 1 to 15 to 1 | code only | slips (pass 150) | slips (pass 50) | 6.31 ns |
+| 8 to 17.6 LSB and back | code and its last change | 9.81 ns | 7.98 ns | 3.70 ns |
+| 8 to 17.6 LSB and back | code only | 7.75 ns | slips (pass 202) | 4.92 ns |
+| tone 4 LSB about 8, 1 MHz | code and its last change | 0.78 ns | 1.33 ns | 0.45 ns |
+| tone 4 LSB about 8, 1 MHz | code only | slips (pass 106) | 1.96 ns | 6.80 ns |
+| tone 4 LSB about 8, 200 kHz | code and its last change | 0.77 ns | 1.67 ns | 0.41 ns |
+| tone 4 LSB about 8, 200 kHz | code only | 0.63 ns | 1.15 ns | 0.32 ns |
 
-The kick is carried as a registered decision, so the driven code is the integral plus KP times the last decision, and a kick is undone on the next cycle without a separate subtraction.
-
-## Slew
-
-The integral moves the code by at most one step (50 ps) a cycle. The f path through the VTC changes with vin at 250 ps an LSB, so a tone of amplitude A LSB at frequency f needs 2 pi f A x 250 ps x 20 ns of change a cycle. A -6 dBFS tone (4 LSB) at 200 kHz needs 25 ps a cycle and is tracked. A full-swing tone near the top of the 1 MHz band needs about 220 ps a cycle, more than four times the integral rate, and would slip a cycle. This is an open case: the proposed cure is a feed-forward of the code into the fine setting, five fine steps an LSB, which holds across corners because both the unit delay and the fine step scale as C x vdda / I. It is listed in signoff/pending until the model contains the phase loop and a 1 MHz tone.
+The DC rows are the same for both forms. With the code alone the 1 MHz tone slips at typical and reaches 6.8 ns at fast_hot, and over a sweep of starting offsets and ratios (5.0 to 5.6) it slipped in 8 of 24 starts at typical and 4 of 24 at slow_cold. With its last change added it held in all of them. That is why SLOPE_GAIN is 1. A 1 to 15 LSB step at slow_cold slips in either form, because the first two passes after the step already carry 11.9 ns, before any code of the new input is known. The over-range step at typical comes within 0.2 ns of a slip.
 
 ## Acquisition trial
 
@@ -55,6 +92,23 @@ Each trial injects one pulse and judges it against the first clock edge after th
 | (rising edge) | the clock is injected as a zero-width pulse |
 | RETURN | acq low, so that the returning pulse passes the phase detector and the sampler; done is sampled as reference |
 | (rising edge) | the edge the return must meet |
-| JUDGE | late if done has not toggled again or lag is set; the trial bit is kept only when not late; rst high clears the pulse |
+| JUDGE | rst high clears the pulse; the trial bit is kept only when the trial is not late |
 
-The search takes the coarse bits first with the fine code at 64, then the seven fine bits, in 11 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 86 cycles (1.72 us) after pd falls. A search that ends with the fine code at either end restarts, and so does tracking that reaches either end. The behavioural plant in tests/rtl checks this at the plan's corner scalings from 1 to 15 LSB. On transistors (bench wakeup, mid-scale DC, CI run of commit 1a35ada) valid rose 1.72 us after pd fell at typical and fast_hot, as counted here, and 2.40 us at slow_cold, one search later.
+A trial is late when done has not toggled again, when lag is set, or when the sampler has written no code (therm1 low) and lead is not set. The last rule is needed because done toggles up to (u - 2) Delta before the returning f edge, and lag follows that edge, so a pulse arriving within about 0.7 ns before the judging edge would otherwise pass as on time. Below 1 LSB it moves the searched code to the early side of the window, which tracking removes.
+
+The search takes the coarse bits first with the fine code at 128, then the eight fine bits, in 12 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 89 cycles (1.78 us) after pd falls, so a restart does not fit in 2 us.
+
+## Behavioural plant
+
+tests/rtl/plant_tb.sv runs alnar_ctrl against a loop whose blocks act on edge times: the DTC phase and done from the held code, r_sampler and f_sampler from the edge table above, each excess-delay chain taking the code at its own entry edge, and the VTC adding u Delta to the f path. It uses the f path measured by loop_path (6.2 ns at u = 0, typical) and assumes a shortest excess delay of 1 ns at typical, which the measured path needs at slow_cold. The corner scalings are 1.67 (stages, units, sampler gates), 1.71 (f path) and a Delta of 5.1 fine steps at slow_cold, and 0.61, 0.62 and 5.4 at fast_hot. `make test` runs it through tests/rtl.test:
+
+| Case | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| wakes at 1, 8 and 15 LSB, valid at | 1.78 us, first search | 1.78 us, first search | 1.78 us, first search |
+| code settled before r enters, least | 1.37 ns | 2.29 ns | 0.84 ns (miss) |
+| steps 1 to 15 to 1 LSB, 2 us each | held, peak 7.7 ns | 2 restarts, 33 slipped passes (miss) | held, peak 4.6 ns |
+| pulse lost at 17.6 LSB, then back to 8 LSB | restart, then one more on the way back; held after | restart; held after | restart; held after |
+| -6 dBFS at 1 MHz, 300 cycles | held, peak 1.1 ns | held, peak 2.1 ns | held, peak 0.4 ns |
+| -6 dBFS at 200 kHz, 600 cycles | held, peak 0.9 ns | held, peak 1.2 ns | held, peak 0.4 ns |
+
+The two misses run with `-constraints knownMiss` and are printed as known misses by every run of the test. The plant's figures exclude the logic's own path to the excess delay, so the transistor margins are about 0.2 ns smaller.
