@@ -23,23 +23,23 @@ Power-down release, the search, the lock monitor and the output register (code, 
 
 At a toggle of done, therm still holds the code of the pulse before (it is written when the sample is taken, near the f edge leaving the sampler, and held through the next DTC phase). lead and lag are sampled at the same toggle. The new code is taken by the pass that leaves the sampler just after the toggle, each chain at its own entry edge (r_sampler, f_sampler). The code must therefore be settled before r_sampler and stay until f_sampler has entered.
 
-We measured the sampler's edges against done in a copy of the loop_path deck (u = 16, passes one to three, circuits of this branch, excess delay of the previous revision). slow_cold is given only if that run finished.
+We measured the sampler's edges against done in a copy of the loop_path deck (u = 16, passes one to three, circuits of this branch, excess delay of the previous revision).
 
-| Edge | typical | fast_hot |
-|---|---|---|
-| r into the sampler to done, code 0 held | 2.03 ns | 1.59 ns |
-| done to r_sampler (r enters the excess delay) | 1.37 ns (1.57 ns with code 16 held) | 1.02 ns (1.18 ns) |
-| done to f_sampler, W3 of about 15 LSB | 5.16 ns | 3.50 ns |
-| therm written, before f_sampler | 0.11 ns | 0.07 ns |
-| f into the phase detector to f_sampler | 3.23 ns | 2.50 ns |
-| f into the phase detector to lead or lag | 0.40 ns | 0.34 ns |
+| Edge | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| r into the sampler to done, code 0 held | 2.03 ns | 3.03 ns | 1.59 ns |
+| done to r_sampler (r enters the excess delay) | 1.37 ns (1.57 ns with code 16 held) | 2.14 ns (2.47 ns) | 1.02 ns (1.18 ns) |
+| done to f_sampler, W3 of about 15 LSB | 5.16 ns | 8.12 ns | 3.50 ns |
+| therm written, before f_sampler | 0.11 ns | 0.18 ns | 0.07 ns |
+| f into the phase detector to f_sampler | 3.23 ns | 4.77 ns | 2.50 ns |
+| f into the phase detector to lead or lag | 0.40 ns | 0.60 ns | 0.34 ns |
 
-The path from a toggle of done to the excess delay's code inputs (input bridge 10 ps, half of the output bridge's 100 ps edge, a kit buf_1) is about 0.2 ns. The margins are then:
+The sampler's gates scale by 1.56 and 0.74 against typical, less than the plan's 1.67 and 0.61 for units and stages. The path from a toggle of done to the excess delay's code inputs (input bridge 10 ps, half of the output bridge's 100 ps edge, a kit buf_1) is about 0.2 ns, scaled with the corner here. The margins are then:
 
-| Margin | typical | slow_cold (x1.67) | fast_hot (x0.61) | fast_hot, measured |
-|---|---|---|---|---|
-| code settled before r enters | 1.17 ns | 2.0 ns | 0.71 ns | 0.85 ns |
-| code held after f enters, steady state | 14.8 ns | 11.4 ns | 16.9 ns | 16.5 ns |
+| Margin | typical | slow_cold (x1.67) | slow_cold, measured | fast_hot (x0.61) | fast_hot, measured |
+|---|---|---|---|---|---|
+| code settled before r enters | 1.17 ns | 1.95 ns | 1.81 ns | 0.71 ns | 0.85 ns |
+| code held after f enters, steady state | 14.8 ns | 11.4 ns | 11.9 ns | 16.9 ns | 16.5 ns |
 
 The fast_hot setup margin is below the 1 ns that the plan requires and is kept as an open failure. Only the sampler's relaunch separates done from r_sampler, so the cure is a later done or a later capture in the excess delay, not a change in the logic.
 
