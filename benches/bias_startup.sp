@@ -40,8 +40,8 @@ vsense_ed ib_ed pin_ed 0
 xvtc vdda vssa ib_ramp rst pd lo lo vin vref r_out f_out vtc
 xline vdda vssa ib_line rst pd lo lo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + line_end lo replica_out delay_array
-*                                          c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0
-xexcess vdda vssa ib_ed rst pd lo lo lo lo hi hi hi lo lo lo lo lo lo r_out_e f_out_e excess_delay
+*                                             c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0
+xexcess vdda vssa ib_ed rst pd lo lo lo lo lo hi hi lo hi hi lo lo lo lo lo r_out_e f_out_e excess_delay
 
 * LOADS
 xload_r r_out 0 0 vdda vdda load_r sky130_fd_sc_hd__inv_1
@@ -64,7 +64,7 @@ xload_rep replica_out 0 0 vdda vdda load_rep sky130_fd_sc_hd__inv_1
 .csparam t_release2={t_release2}
 .csparam t_final={t_final}
 .save v(vdda) v(pd) i(vbias) i(vsense_ramp) i(vsense_line) i(vsense_ed)
-.save v(xline.vbn) v(xline.vbp) v(xvtc.vbp) v(xvtc.vbt) v(xvtc.nb) v(xvtc.vc) v(xexcess.vbn_r) v(xexcess.vbn_f)
+.save v(xline.vbn) v(xline.vbp) v(xvtc.vbp) v(xvtc.vbt) v(xvtc.nb) v(xvtc.vc) v(xexcess.vbn_a) v(xexcess.vbn_b)
 .control
 run
 let line_vbn = v(xline.vbn)
@@ -73,8 +73,8 @@ let vtc_vbp = v(vdda) - v(xvtc.vbp)
 let vtc_vbt = v(vdda) - v(xvtc.vbt)
 let vtc_nb = v(xvtc.nb)
 let vtc_vc = v(xvtc.vc)
-let ed_vbn_r = v(xexcess.vbn_r)
-let ed_vbn_f = v(xexcess.vbn_f)
+let ed_vbn_a = v(xexcess.vbn_a)
+let ed_vbn_b = v(xexcess.vbn_b)
 let ramp_ua = i(vsense_ramp) * 1e6
 let line_ua = i(vsense_line) * 1e6
 let ed_ua = i(vsense_ed) * 1e6
@@ -86,7 +86,7 @@ let window2 = (time ge t_release2) * (time le t_final)
 let worst = 0
 
 * gate nets in V and branch currents in uA, both dead below 0.15
-foreach net line_vbn line_vbp vtc_vbp vtc_vbt vtc_nb vtc_vc ed_vbn_r ed_vbn_f ramp_ua line_ua ed_ua
+foreach net line_vbn line_vbp vtc_vbp vtc_vbt vtc_nb vtc_vc ed_vbn_a ed_vbn_b ramp_ua line_ua ed_ua
   let g = $net
   let final1 = mean(g * end1) / mean(end1)
   let final2 = mean(g * end2) / mean(end2)

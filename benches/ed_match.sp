@@ -1,127 +1,234 @@
-excess_delay r/f match over codes
+excess_delay f-minus-r delay over fine codes and widths, both chain assignments
+
+* CORNER
+* sc scales a typical delay to the corner; tc is the coarse part at the corner's coarse code, the
+* one the search settles on for the loop's delay there (5 at typical, 1 at slow_cold, 11 at fast_hot).
+.param sc={vdd > 1.9 ? 0.65 : (vdd < 1.7 ? 1.85 : 1)}
+.param lsb={vdd > 1.9 ? 212p : (vdd < 1.7 ? 350p : 250p)}
+.param tc={vdd > 1.9 ? 14.3n : (vdd < 1.7 ? 3.7n : 10n)}
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 xbias vdda 0 0 vdda vdda ib bias
 
-* CODE
-* Each code is set 6 ns before its r edge while the block is empty; fine codes are Gray
-vc3 c3_s 0 pwl(0 0 222.32n 0 222.42n {vdd} 621.84n {vdd} 621.94n 0)
-rc3 c3_s c3 500
-vc2 c2_s 0 pwl(0 0 89.76n 0 89.86n {vdd} 222.32n {vdd} 222.42n 0 399.68n 0 399.78n {vdd})
-rc2 c2_s c2 500
-vc1 c1_s 0 pwl(0 0 40.28n 0 40.38n {vdd} 89.76n {vdd} 89.86n 0 150.44n 0 150.54n {vdd} 222.32n {vdd} 222.42n 0 305.4n 0 305.5n {vdd} 399.68n {vdd} 399.78n 0 505.16n 0 505.26n {vdd} 621.84n {vdd} 621.94n 0)
-rc1 c1_s c1 500
-vc0 c0_s 0 pwl(0 0 19.74n 0 19.84n {vdd} 40.28n {vdd} 40.38n 0 63.62n 0 63.72n {vdd} 89.76n {vdd} 89.86n 0 118.7n 0 118.8n {vdd} 150.44n {vdd} 150.54n 0 184.98n 0 185.08n {vdd} 222.32n {vdd} 222.42n 0 262.46n 0 262.56n {vdd} 305.4n {vdd} 305.5n 0 351.14n 0 351.24n {vdd} 399.68n {vdd} 399.78n 0 451.02n 0 451.12n {vdd} 505.16n {vdd} 505.26n 0 562.1n 0 562.2n {vdd})
-rc0 c0_s c0 500
-vg6 g6_s 0 pwl(0 0 823.34n 0 823.44n {vdd})
+* PASS SCHEDULE
+* Every code and width runs on two passes in a row, so that each chain carries r once and f once.
+* A pass starts with the code change, r follows 3 ns later and f after the width, and both fall
+* 1.2 ns after f. clear has the sampler's short pulse between its two phases, and its rise at the
+* end comes 0.3 ns before the inputs fall.
+.param t0=2n
+.param w0={0*lsb} t1={t0 + tc + (7.7n + 0.000n)*sc + 2*w0}
+.param w1={0*lsb} t2={t1 + tc + (7.7n + 0.000n)*sc + 2*w1}
+.param w2={6*lsb} t3={t2 + tc + (7.7n + 0.000n)*sc + 2*w2}
+.param w3={6*lsb} t4={t3 + tc + (7.7n + 0.000n)*sc + 2*w3}
+.param w4={12*lsb} t5={t4 + tc + (7.7n + 0.000n)*sc + 2*w4}
+.param w5={12*lsb} t6={t5 + tc + (7.7n + 0.000n)*sc + 2*w5}
+.param w6={17*lsb} t7={t6 + tc + (7.7n + 0.000n)*sc + 2*w6}
+.param w7={17*lsb} t8={t7 + tc + (7.7n + 0.000n)*sc + 2*w7}
+.param w8={0*lsb} t9={t8 + tc + (7.7n + 5.715n)*sc + 2*w8}
+.param w9={0*lsb} t10={t9 + tc + (7.7n + 5.715n)*sc + 2*w9}
+.param w10={6*lsb} t11={t10 + tc + (7.7n + 5.715n)*sc + 2*w10}
+.param w11={6*lsb} t12={t11 + tc + (7.7n + 5.715n)*sc + 2*w11}
+.param w12={12*lsb} t13={t12 + tc + (7.7n + 5.715n)*sc + 2*w12}
+.param w13={12*lsb} t14={t13 + tc + (7.7n + 5.715n)*sc + 2*w13}
+.param w14={17*lsb} t15={t14 + tc + (7.7n + 5.715n)*sc + 2*w14}
+.param w15={17*lsb} t16={t15 + tc + (7.7n + 5.715n)*sc + 2*w15}
+.param w16={0*lsb} t17={t16 + tc + (7.7n + 5.760n)*sc + 2*w16}
+.param w17={0*lsb} t18={t17 + tc + (7.7n + 5.760n)*sc + 2*w17}
+.param w18={6*lsb} t19={t18 + tc + (7.7n + 5.760n)*sc + 2*w18}
+.param w19={6*lsb} t20={t19 + tc + (7.7n + 5.760n)*sc + 2*w19}
+.param w20={12*lsb} t21={t20 + tc + (7.7n + 5.760n)*sc + 2*w20}
+.param w21={12*lsb} t22={t21 + tc + (7.7n + 5.760n)*sc + 2*w21}
+.param w22={17*lsb} t23={t22 + tc + (7.7n + 5.760n)*sc + 2*w22}
+.param w23={17*lsb} t24={t23 + tc + (7.7n + 5.760n)*sc + 2*w23}
+.param w24={0*lsb} t25={t24 + tc + (7.7n + 11.475n)*sc + 2*w24}
+.param w25={0*lsb} t26={t25 + tc + (7.7n + 11.475n)*sc + 2*w25}
+.param w26={6*lsb} t27={t26 + tc + (7.7n + 11.475n)*sc + 2*w26}
+.param w27={6*lsb} t28={t27 + tc + (7.7n + 11.475n)*sc + 2*w27}
+.param w28={12*lsb} t29={t28 + tc + (7.7n + 11.475n)*sc + 2*w28}
+.param w29={12*lsb} t30={t29 + tc + (7.7n + 11.475n)*sc + 2*w29}
+.param w30={17*lsb} t31={t30 + tc + (7.7n + 11.475n)*sc + 2*w30}
+.param w31={17*lsb} t32={t31 + tc + (7.7n + 11.475n)*sc + 2*w31}
+
+* g7
+vg7 g7_s 0 pwl(0 0 {t16} 0 {t16+100p} {vdd})
+rg7 g7_s g7 500
+* g6
+vg6 g6_s 0 pwl(0 0 {t8} 0 {t8+100p} {vdd} {t24} {vdd} {t24+100p} 0)
 rg6 g6_s g6 500
-vg5 g5_s 0 pwl(0 0 753.21n 0 753.31n {vdd} 897.95n {vdd} 898.05n 0)
-rg5 g5_s g5 500
-vg4 g4_s 0 pwl(0 0 686.44n 0 686.54n {vdd} 787.19n {vdd} 787.29n 0 859.56n 0 859.66n {vdd} 897.95n {vdd} 898.05n 0)
-rg4 g4_s g4 500
-vg3 g3_s 0 pwl(0 0 653.65n 0 653.75n {vdd} 719.3n {vdd} 719.4n 0)
-rg3 g3_s g3 500
-vg2 g2_s 0 pwl(0 0)
-rg2 g2_s g2 500
-vg1 g1_s 0 pwl(0 0)
-rg1 g1_s g1 500
-vg0 g0_s 0 pwl(0 0 621.84n 0 621.94n {vdd} 653.65n {vdd} 653.75n 0)
-rg0 g0_s g0 500
+vlo lo_s 0 0
+rlo lo_s lo 500
+vc3 c3_s 0 {vdd > 1.9 ? vdd : 0}
+vc2 c2_s 0 {vdd < 1.7 || vdd > 1.9 ? 0 : vdd}
+vc1 c1_s 0 {vdd > 1.9 ? vdd : 0}
+vc0 c0_s 0 {vdd}
+rc0 c0_s c0 500
+rc1 c1_s c1 500
+rc2 c2_s c2 500
+rc3 c3_s c3 500
 
 * PULSES
-* r and f 1 ns wide, f 2 ns after r
-vr r_s 0 pwl(0 0 8n 0 8.1n {vdd} 9.1n {vdd} 9.2n 0 25.74n 0 25.84n {vdd} 26.84n {vdd} 26.94n 0 46.28n 0 46.38n {vdd} 47.38n {vdd} 47.48n 0 69.62n 0 69.72n {vdd} 70.72n {vdd} 70.82n 0 95.76n 0 95.86n {vdd} 96.86n {vdd} 96.96n 0 124.7n 0 124.8n {vdd} 125.8n {vdd} 125.9n 0 156.44n 0 156.54n {vdd} 157.54n {vdd} 157.64n 0 190.98n 0 191.08n {vdd} 192.08n {vdd} 192.18n 0 228.32n 0 228.42n {vdd} 229.42n {vdd} 229.52n 0 268.46n 0 268.56n {vdd} 269.56n {vdd} 269.66n 0 311.4n 0 311.5n {vdd} 312.5n {vdd} 312.6n 0 357.14n 0 357.24n {vdd} 358.24n {vdd} 358.34n 0 405.68n 0 405.78n {vdd} 406.78n {vdd} 406.88n 0 457.02n 0 457.12n {vdd} 458.12n {vdd} 458.22n 0 511.16n 0 511.26n {vdd} 512.26n {vdd} 512.36n 0 568.1n 0 568.2n {vdd} 569.2n {vdd} 569.3n 0 627.84n 0 627.94n {vdd} 628.94n {vdd} 629.04n 0 659.65n 0 659.75n {vdd} 660.75n {vdd} 660.85n 0 692.44n 0 692.54n {vdd} 693.54n {vdd} 693.64n 0 725.3n 0 725.4n {vdd} 726.4n {vdd} 726.5n 0 759.21n 0 759.31n {vdd} 760.31n {vdd} 760.41n 0 793.19n 0 793.29n {vdd} 794.29n {vdd} 794.39n 0 829.34n 0 829.44n {vdd} 830.44n {vdd} 830.54n 0 865.56n 0 865.66n {vdd} 866.66n {vdd} 866.76n 0 903.95n 0 904.05n {vdd} 905.05n {vdd} 905.15n 0)
+vr r_s 0 pwl(0 0
++ {t0+3n} 0 {t0+3n+100p} {vdd} {t0+3n+w0+1.2n} {vdd} {t0+3n+w0+1.3n} 0
++ {t1+3n} 0 {t1+3n+100p} {vdd} {t1+3n+w1+1.2n} {vdd} {t1+3n+w1+1.3n} 0
++ {t2+3n} 0 {t2+3n+100p} {vdd} {t2+3n+w2+1.2n} {vdd} {t2+3n+w2+1.3n} 0
++ {t3+3n} 0 {t3+3n+100p} {vdd} {t3+3n+w3+1.2n} {vdd} {t3+3n+w3+1.3n} 0
++ {t4+3n} 0 {t4+3n+100p} {vdd} {t4+3n+w4+1.2n} {vdd} {t4+3n+w4+1.3n} 0
++ {t5+3n} 0 {t5+3n+100p} {vdd} {t5+3n+w5+1.2n} {vdd} {t5+3n+w5+1.3n} 0
++ {t6+3n} 0 {t6+3n+100p} {vdd} {t6+3n+w6+1.2n} {vdd} {t6+3n+w6+1.3n} 0
++ {t7+3n} 0 {t7+3n+100p} {vdd} {t7+3n+w7+1.2n} {vdd} {t7+3n+w7+1.3n} 0
++ {t8+3n} 0 {t8+3n+100p} {vdd} {t8+3n+w8+1.2n} {vdd} {t8+3n+w8+1.3n} 0
++ {t9+3n} 0 {t9+3n+100p} {vdd} {t9+3n+w9+1.2n} {vdd} {t9+3n+w9+1.3n} 0
++ {t10+3n} 0 {t10+3n+100p} {vdd} {t10+3n+w10+1.2n} {vdd} {t10+3n+w10+1.3n} 0
++ {t11+3n} 0 {t11+3n+100p} {vdd} {t11+3n+w11+1.2n} {vdd} {t11+3n+w11+1.3n} 0
++ {t12+3n} 0 {t12+3n+100p} {vdd} {t12+3n+w12+1.2n} {vdd} {t12+3n+w12+1.3n} 0
++ {t13+3n} 0 {t13+3n+100p} {vdd} {t13+3n+w13+1.2n} {vdd} {t13+3n+w13+1.3n} 0
++ {t14+3n} 0 {t14+3n+100p} {vdd} {t14+3n+w14+1.2n} {vdd} {t14+3n+w14+1.3n} 0
++ {t15+3n} 0 {t15+3n+100p} {vdd} {t15+3n+w15+1.2n} {vdd} {t15+3n+w15+1.3n} 0
++ {t16+3n} 0 {t16+3n+100p} {vdd} {t16+3n+w16+1.2n} {vdd} {t16+3n+w16+1.3n} 0
++ {t17+3n} 0 {t17+3n+100p} {vdd} {t17+3n+w17+1.2n} {vdd} {t17+3n+w17+1.3n} 0
++ {t18+3n} 0 {t18+3n+100p} {vdd} {t18+3n+w18+1.2n} {vdd} {t18+3n+w18+1.3n} 0
++ {t19+3n} 0 {t19+3n+100p} {vdd} {t19+3n+w19+1.2n} {vdd} {t19+3n+w19+1.3n} 0
++ {t20+3n} 0 {t20+3n+100p} {vdd} {t20+3n+w20+1.2n} {vdd} {t20+3n+w20+1.3n} 0
++ {t21+3n} 0 {t21+3n+100p} {vdd} {t21+3n+w21+1.2n} {vdd} {t21+3n+w21+1.3n} 0
++ {t22+3n} 0 {t22+3n+100p} {vdd} {t22+3n+w22+1.2n} {vdd} {t22+3n+w22+1.3n} 0
++ {t23+3n} 0 {t23+3n+100p} {vdd} {t23+3n+w23+1.2n} {vdd} {t23+3n+w23+1.3n} 0
++ {t24+3n} 0 {t24+3n+100p} {vdd} {t24+3n+w24+1.2n} {vdd} {t24+3n+w24+1.3n} 0
++ {t25+3n} 0 {t25+3n+100p} {vdd} {t25+3n+w25+1.2n} {vdd} {t25+3n+w25+1.3n} 0
++ {t26+3n} 0 {t26+3n+100p} {vdd} {t26+3n+w26+1.2n} {vdd} {t26+3n+w26+1.3n} 0
++ {t27+3n} 0 {t27+3n+100p} {vdd} {t27+3n+w27+1.2n} {vdd} {t27+3n+w27+1.3n} 0
++ {t28+3n} 0 {t28+3n+100p} {vdd} {t28+3n+w28+1.2n} {vdd} {t28+3n+w28+1.3n} 0
++ {t29+3n} 0 {t29+3n+100p} {vdd} {t29+3n+w29+1.2n} {vdd} {t29+3n+w29+1.3n} 0
++ {t30+3n} 0 {t30+3n+100p} {vdd} {t30+3n+w30+1.2n} {vdd} {t30+3n+w30+1.3n} 0
++ {t31+3n} 0 {t31+3n+100p} {vdd} {t31+3n+w31+1.2n} {vdd} {t31+3n+w31+1.3n} 0)
 rr r_s r_in 500
-vf f_s 0 pwl(0 0 10n 0 10.1n {vdd} 11.1n {vdd} 11.2n 0 27.74n 0 27.84n {vdd} 28.84n {vdd} 28.94n 0 48.28n 0 48.38n {vdd} 49.38n {vdd} 49.48n 0 71.62n 0 71.72n {vdd} 72.72n {vdd} 72.82n 0 97.76n 0 97.86n {vdd} 98.86n {vdd} 98.96n 0 126.7n 0 126.8n {vdd} 127.8n {vdd} 127.9n 0 158.44n 0 158.54n {vdd} 159.54n {vdd} 159.64n 0 192.98n 0 193.08n {vdd} 194.08n {vdd} 194.18n 0 230.32n 0 230.42n {vdd} 231.42n {vdd} 231.52n 0 270.46n 0 270.56n {vdd} 271.56n {vdd} 271.66n 0 313.4n 0 313.5n {vdd} 314.5n {vdd} 314.6n 0 359.14n 0 359.24n {vdd} 360.24n {vdd} 360.34n 0 407.68n 0 407.78n {vdd} 408.78n {vdd} 408.88n 0 459.02n 0 459.12n {vdd} 460.12n {vdd} 460.22n 0 513.16n 0 513.26n {vdd} 514.26n {vdd} 514.36n 0 570.1n 0 570.2n {vdd} 571.2n {vdd} 571.3n 0 629.84n 0 629.94n {vdd} 630.94n {vdd} 631.04n 0 661.65n 0 661.75n {vdd} 662.75n {vdd} 662.85n 0 694.44n 0 694.54n {vdd} 695.54n {vdd} 695.64n 0 727.3n 0 727.4n {vdd} 728.4n {vdd} 728.5n 0 761.21n 0 761.31n {vdd} 762.31n {vdd} 762.41n 0 795.19n 0 795.29n {vdd} 796.29n {vdd} 796.39n 0 831.34n 0 831.44n {vdd} 832.44n {vdd} 832.54n 0 867.56n 0 867.66n {vdd} 868.66n {vdd} 868.76n 0 905.95n 0 906.05n {vdd} 907.05n {vdd} 907.15n 0)
+vf f_s 0 pwl(0 0
++ {t0+3n+w0} 0 {t0+3n+w0+100p} {vdd} {t0+3n+w0+1.2n} {vdd} {t0+3n+w0+1.3n} 0
++ {t1+3n+w1} 0 {t1+3n+w1+100p} {vdd} {t1+3n+w1+1.2n} {vdd} {t1+3n+w1+1.3n} 0
++ {t2+3n+w2} 0 {t2+3n+w2+100p} {vdd} {t2+3n+w2+1.2n} {vdd} {t2+3n+w2+1.3n} 0
++ {t3+3n+w3} 0 {t3+3n+w3+100p} {vdd} {t3+3n+w3+1.2n} {vdd} {t3+3n+w3+1.3n} 0
++ {t4+3n+w4} 0 {t4+3n+w4+100p} {vdd} {t4+3n+w4+1.2n} {vdd} {t4+3n+w4+1.3n} 0
++ {t5+3n+w5} 0 {t5+3n+w5+100p} {vdd} {t5+3n+w5+1.2n} {vdd} {t5+3n+w5+1.3n} 0
++ {t6+3n+w6} 0 {t6+3n+w6+100p} {vdd} {t6+3n+w6+1.2n} {vdd} {t6+3n+w6+1.3n} 0
++ {t7+3n+w7} 0 {t7+3n+w7+100p} {vdd} {t7+3n+w7+1.2n} {vdd} {t7+3n+w7+1.3n} 0
++ {t8+3n+w8} 0 {t8+3n+w8+100p} {vdd} {t8+3n+w8+1.2n} {vdd} {t8+3n+w8+1.3n} 0
++ {t9+3n+w9} 0 {t9+3n+w9+100p} {vdd} {t9+3n+w9+1.2n} {vdd} {t9+3n+w9+1.3n} 0
++ {t10+3n+w10} 0 {t10+3n+w10+100p} {vdd} {t10+3n+w10+1.2n} {vdd} {t10+3n+w10+1.3n} 0
++ {t11+3n+w11} 0 {t11+3n+w11+100p} {vdd} {t11+3n+w11+1.2n} {vdd} {t11+3n+w11+1.3n} 0
++ {t12+3n+w12} 0 {t12+3n+w12+100p} {vdd} {t12+3n+w12+1.2n} {vdd} {t12+3n+w12+1.3n} 0
++ {t13+3n+w13} 0 {t13+3n+w13+100p} {vdd} {t13+3n+w13+1.2n} {vdd} {t13+3n+w13+1.3n} 0
++ {t14+3n+w14} 0 {t14+3n+w14+100p} {vdd} {t14+3n+w14+1.2n} {vdd} {t14+3n+w14+1.3n} 0
++ {t15+3n+w15} 0 {t15+3n+w15+100p} {vdd} {t15+3n+w15+1.2n} {vdd} {t15+3n+w15+1.3n} 0
++ {t16+3n+w16} 0 {t16+3n+w16+100p} {vdd} {t16+3n+w16+1.2n} {vdd} {t16+3n+w16+1.3n} 0
++ {t17+3n+w17} 0 {t17+3n+w17+100p} {vdd} {t17+3n+w17+1.2n} {vdd} {t17+3n+w17+1.3n} 0
++ {t18+3n+w18} 0 {t18+3n+w18+100p} {vdd} {t18+3n+w18+1.2n} {vdd} {t18+3n+w18+1.3n} 0
++ {t19+3n+w19} 0 {t19+3n+w19+100p} {vdd} {t19+3n+w19+1.2n} {vdd} {t19+3n+w19+1.3n} 0
++ {t20+3n+w20} 0 {t20+3n+w20+100p} {vdd} {t20+3n+w20+1.2n} {vdd} {t20+3n+w20+1.3n} 0
++ {t21+3n+w21} 0 {t21+3n+w21+100p} {vdd} {t21+3n+w21+1.2n} {vdd} {t21+3n+w21+1.3n} 0
++ {t22+3n+w22} 0 {t22+3n+w22+100p} {vdd} {t22+3n+w22+1.2n} {vdd} {t22+3n+w22+1.3n} 0
++ {t23+3n+w23} 0 {t23+3n+w23+100p} {vdd} {t23+3n+w23+1.2n} {vdd} {t23+3n+w23+1.3n} 0
++ {t24+3n+w24} 0 {t24+3n+w24+100p} {vdd} {t24+3n+w24+1.2n} {vdd} {t24+3n+w24+1.3n} 0
++ {t25+3n+w25} 0 {t25+3n+w25+100p} {vdd} {t25+3n+w25+1.2n} {vdd} {t25+3n+w25+1.3n} 0
++ {t26+3n+w26} 0 {t26+3n+w26+100p} {vdd} {t26+3n+w26+1.2n} {vdd} {t26+3n+w26+1.3n} 0
++ {t27+3n+w27} 0 {t27+3n+w27+100p} {vdd} {t27+3n+w27+1.2n} {vdd} {t27+3n+w27+1.3n} 0
++ {t28+3n+w28} 0 {t28+3n+w28+100p} {vdd} {t28+3n+w28+1.2n} {vdd} {t28+3n+w28+1.3n} 0
++ {t29+3n+w29} 0 {t29+3n+w29+100p} {vdd} {t29+3n+w29+1.2n} {vdd} {t29+3n+w29+1.3n} 0
++ {t30+3n+w30} 0 {t30+3n+w30+100p} {vdd} {t30+3n+w30+1.2n} {vdd} {t30+3n+w30+1.3n} 0
++ {t31+3n+w31} 0 {t31+3n+w31+100p} {vdd} {t31+3n+w31+1.2n} {vdd} {t31+3n+w31+1.3n} 0)
 rf f_s f_in 500
+vclear clear_s 0 pwl(0 {vdd}
++ {t0+1n} {vdd} {t0+1.1n} 0 {t0+2n} 0 {t0+2.1n} {vdd} {t0+2.4n} {vdd} {t0+2.5n} 0 {t0+3n+w0+0.9n} 0 {t0+3n+w0+1n} {vdd}
++ {t1+1n} {vdd} {t1+1.1n} 0 {t1+2n} 0 {t1+2.1n} {vdd} {t1+2.4n} {vdd} {t1+2.5n} 0 {t1+3n+w1+0.9n} 0 {t1+3n+w1+1n} {vdd}
++ {t2+1n} {vdd} {t2+1.1n} 0 {t2+2n} 0 {t2+2.1n} {vdd} {t2+2.4n} {vdd} {t2+2.5n} 0 {t2+3n+w2+0.9n} 0 {t2+3n+w2+1n} {vdd}
++ {t3+1n} {vdd} {t3+1.1n} 0 {t3+2n} 0 {t3+2.1n} {vdd} {t3+2.4n} {vdd} {t3+2.5n} 0 {t3+3n+w3+0.9n} 0 {t3+3n+w3+1n} {vdd}
++ {t4+1n} {vdd} {t4+1.1n} 0 {t4+2n} 0 {t4+2.1n} {vdd} {t4+2.4n} {vdd} {t4+2.5n} 0 {t4+3n+w4+0.9n} 0 {t4+3n+w4+1n} {vdd}
++ {t5+1n} {vdd} {t5+1.1n} 0 {t5+2n} 0 {t5+2.1n} {vdd} {t5+2.4n} {vdd} {t5+2.5n} 0 {t5+3n+w5+0.9n} 0 {t5+3n+w5+1n} {vdd}
++ {t6+1n} {vdd} {t6+1.1n} 0 {t6+2n} 0 {t6+2.1n} {vdd} {t6+2.4n} {vdd} {t6+2.5n} 0 {t6+3n+w6+0.9n} 0 {t6+3n+w6+1n} {vdd}
++ {t7+1n} {vdd} {t7+1.1n} 0 {t7+2n} 0 {t7+2.1n} {vdd} {t7+2.4n} {vdd} {t7+2.5n} 0 {t7+3n+w7+0.9n} 0 {t7+3n+w7+1n} {vdd}
++ {t8+1n} {vdd} {t8+1.1n} 0 {t8+2n} 0 {t8+2.1n} {vdd} {t8+2.4n} {vdd} {t8+2.5n} 0 {t8+3n+w8+0.9n} 0 {t8+3n+w8+1n} {vdd}
++ {t9+1n} {vdd} {t9+1.1n} 0 {t9+2n} 0 {t9+2.1n} {vdd} {t9+2.4n} {vdd} {t9+2.5n} 0 {t9+3n+w9+0.9n} 0 {t9+3n+w9+1n} {vdd}
++ {t10+1n} {vdd} {t10+1.1n} 0 {t10+2n} 0 {t10+2.1n} {vdd} {t10+2.4n} {vdd} {t10+2.5n} 0 {t10+3n+w10+0.9n} 0 {t10+3n+w10+1n} {vdd}
++ {t11+1n} {vdd} {t11+1.1n} 0 {t11+2n} 0 {t11+2.1n} {vdd} {t11+2.4n} {vdd} {t11+2.5n} 0 {t11+3n+w11+0.9n} 0 {t11+3n+w11+1n} {vdd}
++ {t12+1n} {vdd} {t12+1.1n} 0 {t12+2n} 0 {t12+2.1n} {vdd} {t12+2.4n} {vdd} {t12+2.5n} 0 {t12+3n+w12+0.9n} 0 {t12+3n+w12+1n} {vdd}
++ {t13+1n} {vdd} {t13+1.1n} 0 {t13+2n} 0 {t13+2.1n} {vdd} {t13+2.4n} {vdd} {t13+2.5n} 0 {t13+3n+w13+0.9n} 0 {t13+3n+w13+1n} {vdd}
++ {t14+1n} {vdd} {t14+1.1n} 0 {t14+2n} 0 {t14+2.1n} {vdd} {t14+2.4n} {vdd} {t14+2.5n} 0 {t14+3n+w14+0.9n} 0 {t14+3n+w14+1n} {vdd}
++ {t15+1n} {vdd} {t15+1.1n} 0 {t15+2n} 0 {t15+2.1n} {vdd} {t15+2.4n} {vdd} {t15+2.5n} 0 {t15+3n+w15+0.9n} 0 {t15+3n+w15+1n} {vdd}
++ {t16+1n} {vdd} {t16+1.1n} 0 {t16+2n} 0 {t16+2.1n} {vdd} {t16+2.4n} {vdd} {t16+2.5n} 0 {t16+3n+w16+0.9n} 0 {t16+3n+w16+1n} {vdd}
++ {t17+1n} {vdd} {t17+1.1n} 0 {t17+2n} 0 {t17+2.1n} {vdd} {t17+2.4n} {vdd} {t17+2.5n} 0 {t17+3n+w17+0.9n} 0 {t17+3n+w17+1n} {vdd}
++ {t18+1n} {vdd} {t18+1.1n} 0 {t18+2n} 0 {t18+2.1n} {vdd} {t18+2.4n} {vdd} {t18+2.5n} 0 {t18+3n+w18+0.9n} 0 {t18+3n+w18+1n} {vdd}
++ {t19+1n} {vdd} {t19+1.1n} 0 {t19+2n} 0 {t19+2.1n} {vdd} {t19+2.4n} {vdd} {t19+2.5n} 0 {t19+3n+w19+0.9n} 0 {t19+3n+w19+1n} {vdd}
++ {t20+1n} {vdd} {t20+1.1n} 0 {t20+2n} 0 {t20+2.1n} {vdd} {t20+2.4n} {vdd} {t20+2.5n} 0 {t20+3n+w20+0.9n} 0 {t20+3n+w20+1n} {vdd}
++ {t21+1n} {vdd} {t21+1.1n} 0 {t21+2n} 0 {t21+2.1n} {vdd} {t21+2.4n} {vdd} {t21+2.5n} 0 {t21+3n+w21+0.9n} 0 {t21+3n+w21+1n} {vdd}
++ {t22+1n} {vdd} {t22+1.1n} 0 {t22+2n} 0 {t22+2.1n} {vdd} {t22+2.4n} {vdd} {t22+2.5n} 0 {t22+3n+w22+0.9n} 0 {t22+3n+w22+1n} {vdd}
++ {t23+1n} {vdd} {t23+1.1n} 0 {t23+2n} 0 {t23+2.1n} {vdd} {t23+2.4n} {vdd} {t23+2.5n} 0 {t23+3n+w23+0.9n} 0 {t23+3n+w23+1n} {vdd}
++ {t24+1n} {vdd} {t24+1.1n} 0 {t24+2n} 0 {t24+2.1n} {vdd} {t24+2.4n} {vdd} {t24+2.5n} 0 {t24+3n+w24+0.9n} 0 {t24+3n+w24+1n} {vdd}
++ {t25+1n} {vdd} {t25+1.1n} 0 {t25+2n} 0 {t25+2.1n} {vdd} {t25+2.4n} {vdd} {t25+2.5n} 0 {t25+3n+w25+0.9n} 0 {t25+3n+w25+1n} {vdd}
++ {t26+1n} {vdd} {t26+1.1n} 0 {t26+2n} 0 {t26+2.1n} {vdd} {t26+2.4n} {vdd} {t26+2.5n} 0 {t26+3n+w26+0.9n} 0 {t26+3n+w26+1n} {vdd}
++ {t27+1n} {vdd} {t27+1.1n} 0 {t27+2n} 0 {t27+2.1n} {vdd} {t27+2.4n} {vdd} {t27+2.5n} 0 {t27+3n+w27+0.9n} 0 {t27+3n+w27+1n} {vdd}
++ {t28+1n} {vdd} {t28+1.1n} 0 {t28+2n} 0 {t28+2.1n} {vdd} {t28+2.4n} {vdd} {t28+2.5n} 0 {t28+3n+w28+0.9n} 0 {t28+3n+w28+1n} {vdd}
++ {t29+1n} {vdd} {t29+1.1n} 0 {t29+2n} 0 {t29+2.1n} {vdd} {t29+2.4n} {vdd} {t29+2.5n} 0 {t29+3n+w29+0.9n} 0 {t29+3n+w29+1n} {vdd}
++ {t30+1n} {vdd} {t30+1.1n} 0 {t30+2n} 0 {t30+2.1n} {vdd} {t30+2.4n} {vdd} {t30+2.5n} 0 {t30+3n+w30+0.9n} 0 {t30+3n+w30+1n} {vdd}
++ {t31+1n} {vdd} {t31+1.1n} 0 {t31+2n} 0 {t31+2.1n} {vdd} {t31+2.4n} {vdd} {t31+2.5n} 0 {t31+3n+w31+0.9n} 0 {t31+3n+w31+1n} {vdd})
+rclear clear_s clear 500
+vrst rst_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rrst rst_s rst 500
 
 * DEVICE UNDER TEST
-xd vdda 0 ib 0 0 r_in f_in c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_out f_out excess_delay
+xd vdda 0 ib rst 0 clear r_in f_in c3 c2 c1 c0 g7 g6 lo lo lo lo lo lo r_out f_out excess_delay
 xlr r_out 0 0 vdda vdda nr sky130_fd_sc_hd__inv_1
 xlf f_out 0 0 vdda vdda nf sky130_fd_sc_hd__inv_1
 cw_r r_out 0 10f
 cw_f f_out 0 10f
 
-.tran 50p 938.58n
+.tran 20p {t32}
+.csparam vdd_c={vdd}
+.csparam passes=32
+.save v(r_in) v(f_in) v(r_out) v(f_out)
 
-* FIGURES
-.meas tran dr_c00 trig v(r_in) val={vdd/2} rise=1 targ v(r_out) val={vdd/2} rise=1
-.meas tran df_c00 trig v(f_in) val={vdd/2} rise=1 targ v(f_out) val={vdd/2} rise=1
-.meas tran rf_c00 param='(df_c00-dr_c00)*1e12'
-.meas tran dr_c01 trig v(r_in) val={vdd/2} rise=2 targ v(r_out) val={vdd/2} rise=2
-.meas tran df_c01 trig v(f_in) val={vdd/2} rise=2 targ v(f_out) val={vdd/2} rise=2
-.meas tran rf_c01 param='(df_c01-dr_c01)*1e12'
-.meas tran dr_c02 trig v(r_in) val={vdd/2} rise=3 targ v(r_out) val={vdd/2} rise=3
-.meas tran df_c02 trig v(f_in) val={vdd/2} rise=3 targ v(f_out) val={vdd/2} rise=3
-.meas tran rf_c02 param='(df_c02-dr_c02)*1e12'
-.meas tran dr_c03 trig v(r_in) val={vdd/2} rise=4 targ v(r_out) val={vdd/2} rise=4
-.meas tran df_c03 trig v(f_in) val={vdd/2} rise=4 targ v(f_out) val={vdd/2} rise=4
-.meas tran rf_c03 param='(df_c03-dr_c03)*1e12'
-.meas tran dr_c04 trig v(r_in) val={vdd/2} rise=5 targ v(r_out) val={vdd/2} rise=5
-.meas tran df_c04 trig v(f_in) val={vdd/2} rise=5 targ v(f_out) val={vdd/2} rise=5
-.meas tran rf_c04 param='(df_c04-dr_c04)*1e12'
-.meas tran dr_c05 trig v(r_in) val={vdd/2} rise=6 targ v(r_out) val={vdd/2} rise=6
-.meas tran df_c05 trig v(f_in) val={vdd/2} rise=6 targ v(f_out) val={vdd/2} rise=6
-.meas tran rf_c05 param='(df_c05-dr_c05)*1e12'
-.meas tran dr_c06 trig v(r_in) val={vdd/2} rise=7 targ v(r_out) val={vdd/2} rise=7
-.meas tran df_c06 trig v(f_in) val={vdd/2} rise=7 targ v(f_out) val={vdd/2} rise=7
-.meas tran rf_c06 param='(df_c06-dr_c06)*1e12'
-.meas tran dr_c07 trig v(r_in) val={vdd/2} rise=8 targ v(r_out) val={vdd/2} rise=8
-.meas tran df_c07 trig v(f_in) val={vdd/2} rise=8 targ v(f_out) val={vdd/2} rise=8
-.meas tran rf_c07 param='(df_c07-dr_c07)*1e12'
-.meas tran dr_c08 trig v(r_in) val={vdd/2} rise=9 targ v(r_out) val={vdd/2} rise=9
-.meas tran df_c08 trig v(f_in) val={vdd/2} rise=9 targ v(f_out) val={vdd/2} rise=9
-.meas tran rf_c08 param='(df_c08-dr_c08)*1e12'
-.meas tran dr_c09 trig v(r_in) val={vdd/2} rise=10 targ v(r_out) val={vdd/2} rise=10
-.meas tran df_c09 trig v(f_in) val={vdd/2} rise=10 targ v(f_out) val={vdd/2} rise=10
-.meas tran rf_c09 param='(df_c09-dr_c09)*1e12'
-.meas tran dr_c10 trig v(r_in) val={vdd/2} rise=11 targ v(r_out) val={vdd/2} rise=11
-.meas tran df_c10 trig v(f_in) val={vdd/2} rise=11 targ v(f_out) val={vdd/2} rise=11
-.meas tran rf_c10 param='(df_c10-dr_c10)*1e12'
-.meas tran dr_c11 trig v(r_in) val={vdd/2} rise=12 targ v(r_out) val={vdd/2} rise=12
-.meas tran df_c11 trig v(f_in) val={vdd/2} rise=12 targ v(f_out) val={vdd/2} rise=12
-.meas tran rf_c11 param='(df_c11-dr_c11)*1e12'
-.meas tran dr_c12 trig v(r_in) val={vdd/2} rise=13 targ v(r_out) val={vdd/2} rise=13
-.meas tran df_c12 trig v(f_in) val={vdd/2} rise=13 targ v(f_out) val={vdd/2} rise=13
-.meas tran rf_c12 param='(df_c12-dr_c12)*1e12'
-.meas tran dr_c13 trig v(r_in) val={vdd/2} rise=14 targ v(r_out) val={vdd/2} rise=14
-.meas tran df_c13 trig v(f_in) val={vdd/2} rise=14 targ v(f_out) val={vdd/2} rise=14
-.meas tran rf_c13 param='(df_c13-dr_c13)*1e12'
-.meas tran dr_c14 trig v(r_in) val={vdd/2} rise=15 targ v(r_out) val={vdd/2} rise=15
-.meas tran df_c14 trig v(f_in) val={vdd/2} rise=15 targ v(f_out) val={vdd/2} rise=15
-.meas tran rf_c14 param='(df_c14-dr_c14)*1e12'
-.meas tran dr_c15 trig v(r_in) val={vdd/2} rise=16 targ v(r_out) val={vdd/2} rise=16
-.meas tran df_c15 trig v(f_in) val={vdd/2} rise=16 targ v(f_out) val={vdd/2} rise=16
-.meas tran rf_c15 param='(df_c15-dr_c15)*1e12'
-.meas tran dr_f001 trig v(r_in) val={vdd/2} rise=17 targ v(r_out) val={vdd/2} rise=17
-.meas tran df_f001 trig v(f_in) val={vdd/2} rise=17 targ v(f_out) val={vdd/2} rise=17
-.meas tran rf_f001 param='(df_f001-dr_f001)*1e12'
-.meas tran dr_f015 trig v(r_in) val={vdd/2} rise=18 targ v(r_out) val={vdd/2} rise=18
-.meas tran df_f015 trig v(f_in) val={vdd/2} rise=18 targ v(f_out) val={vdd/2} rise=18
-.meas tran rf_f015 param='(df_f015-dr_f015)*1e12'
-.meas tran dr_f016 trig v(r_in) val={vdd/2} rise=19 targ v(r_out) val={vdd/2} rise=19
-.meas tran df_f016 trig v(f_in) val={vdd/2} rise=19 targ v(f_out) val={vdd/2} rise=19
-.meas tran rf_f016 param='(df_f016-dr_f016)*1e12'
-.meas tran dr_f031 trig v(r_in) val={vdd/2} rise=20 targ v(r_out) val={vdd/2} rise=20
-.meas tran df_f031 trig v(f_in) val={vdd/2} rise=20 targ v(f_out) val={vdd/2} rise=20
-.meas tran rf_f031 param='(df_f031-dr_f031)*1e12'
-.meas tran dr_f032 trig v(r_in) val={vdd/2} rise=21 targ v(r_out) val={vdd/2} rise=21
-.meas tran df_f032 trig v(f_in) val={vdd/2} rise=21 targ v(f_out) val={vdd/2} rise=21
-.meas tran rf_f032 param='(df_f032-dr_f032)*1e12'
-.meas tran dr_f063 trig v(r_in) val={vdd/2} rise=22 targ v(r_out) val={vdd/2} rise=22
-.meas tran df_f063 trig v(f_in) val={vdd/2} rise=22 targ v(f_out) val={vdd/2} rise=22
-.meas tran rf_f063 param='(df_f063-dr_f063)*1e12'
-.meas tran dr_f064 trig v(r_in) val={vdd/2} rise=23 targ v(r_out) val={vdd/2} rise=23
-.meas tran df_f064 trig v(f_in) val={vdd/2} rise=23 targ v(f_out) val={vdd/2} rise=23
-.meas tran rf_f064 param='(df_f064-dr_f064)*1e12'
-.meas tran dr_f095 trig v(r_in) val={vdd/2} rise=24 targ v(r_out) val={vdd/2} rise=24
-.meas tran df_f095 trig v(f_in) val={vdd/2} rise=24 targ v(f_out) val={vdd/2} rise=24
-.meas tran rf_f095 param='(df_f095-dr_f095)*1e12'
-.meas tran dr_f127 trig v(r_in) val={vdd/2} rise=25 targ v(r_out) val={vdd/2} rise=25
-.meas tran df_f127 trig v(f_in) val={vdd/2} rise=25 targ v(f_out) val={vdd/2} rise=25
-.meas tran rf_f127 param='(df_f127-dr_f127)*1e12'
-.meas tran rf_spread_ps param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(rf_c00,rf_c01),rf_c02),rf_c03),rf_c04),rf_c05),rf_c06),rf_c07),rf_c08),rf_c09),rf_c10),rf_c11),rf_c12),rf_c13),rf_c14),rf_c15),rf_f001),rf_f015),rf_f016),rf_f031),rf_f032),rf_f063),rf_f064),rf_f095),rf_f127)-min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(rf_c00,rf_c01),rf_c02),rf_c03),rf_c04),rf_c05),rf_c06),rf_c07),rf_c08),rf_c09),rf_c10),rf_c11),rf_c12),rf_c13),rf_c14),rf_c15),rf_f001),rf_f015),rf_f016),rf_f031),rf_f032),rf_f063),rf_f064),rf_f095),rf_f127)'
-.meas tran rf_spread_fine_ps param='max(max(max(max(max(max(max(max(max(rf_c05,rf_f001),rf_f015),rf_f016),rf_f031),rf_f032),rf_f063),rf_f064),rf_f095),rf_f127)-min(min(min(min(min(min(min(min(min(rf_c05,rf_f001),rf_f015),rf_f016),rf_f031),rf_f032),rf_f063),rf_f064),rf_f095),rf_f127)'
-.meas tran rf_offset_ps param='(rf_c00+rf_c01+rf_c02+rf_c03+rf_c04+rf_c05+rf_c06+rf_c07+rf_c08+rf_c09+rf_c10+rf_c11+rf_c12+rf_c13+rf_c14+rf_c15+rf_f001+rf_f015+rf_f016+rf_f031+rf_f032+rf_f063+rf_f064+rf_f095+rf_f127)/25'
+.control
+run
+let half = vdd_c/2
+let missing = 0
+let rf = vector(passes)
+
+* DELAYS OF EACH PASS
+let k = 1
+while k <= passes
+  let dr = 1
+  let df = 1
+  meas tran dr trig v(r_in) val=$&half rise=$&k targ v(r_out) val=$&half rise=$&k
+  meas tran df trig v(f_in) val=$&half rise=$&k targ v(f_out) val=$&half rise=$&k
+  if dr >= 1 or df >= 1
+    let missing = missing + 1
+  end
+  let index = k - 1
+  let rf[$&index] = (df - dr)*1e12
+  let k = k + 1
+end
+
+* AVERAGE AND DIFFERENCE OF THE TWO ASSIGNMENTS
+let cases = passes/2
+let mean_rf = vector(cases)
+let chain_rf = vector(cases)
+let i = 0
+while i < cases
+  let mean_rf[$&i] = (rf[2*i] + rf[2*i+1])/2
+  let chain_rf[$&i] = abs(rf[2*i] - rf[2*i+1])
+  let first = rf[2*i]
+  let second = rf[2*i+1]
+  echo "case $&i: f minus r $&first and $&second ps"
+  let i = i + 1
+end
+if missing > 0
+  echo "missing_passes = $&missing"
+else
+  let rf_spread = vecmax(mean_rf) - vecmin(mean_rf)
+  let rf_chain = vecmax(chain_rf)
+  let rf_offset = mean(mean_rf)
+  echo "rf_spread_ps = $&rf_spread"
+  echo "rf_chain_ps = $&rf_chain"
+  echo "rf_offset_ps = $&rf_offset"
+end
+quit
+.endc
 .end

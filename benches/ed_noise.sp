@@ -28,7 +28,7 @@ cquiet vbn 0 1u
 
 * The block itself is placed in power-down, so that its stage subcircuit is available here. Left
 * active with no bias current, its start-up boost made every point of the dc sweep a gmin search.
-xidle vdda 0 ib_idle 0 vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
+xidle vdda 0 ib_idle 0 vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ro fo excess_delay
 
 * RAMP SOURCE AT THE TRIP POINT
 xa vdda 0 vbn vdda vdda ra za qa excess_delay_stage

@@ -6,21 +6,26 @@ vdda_e vdda_e 0 {vdd}
 vlo lo_s 0 0
 vhi hi_s 0 {vdd}
 rlo lo_s lo 500
+vrst rst_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rrst rst_s rst 500
 rhi hi_s hi 500
 
 * PULSES
-* A single pulse for the range instances, and 50 MHz with a 2 ns width for the
-* current, at coarse 1 and fine 64 (about 9 ns at typical). The delay must stay under
-* the 20 ns period at every corner: fed from the bias cell, coarse 3 passed 22 ns at
-* slow_cold and the second pulse never came out.
-vr r_s 0 pulse(0 {vdd} 2n 100p 100p 1n 100n)
-vf f_s 0 pulse(0 {vdd} 4n 100p 100p 1n 100n)
+* A single pulse for the range instances, and 50 MHz at coarse 1 and fine 64 for the current (about
+* 8 ns at typical), which keeps it under the 20 ns period at every corner. As from the sampler, r
+* stays high until after f, and clear rises shortly before both fall.
+vr r_s 0 pwl(0 0 2n 0 2.1n {vdd} 5.3n {vdd} 5.4n 0)
+vf f_s 0 pwl(0 0 4n 0 4.1n {vdd} 5.3n {vdd} 5.4n 0)
+vclr clear_s 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 5.1n 0 5.2n {vdd})
 rr r_s r_in 500
 rf f_s f_in 500
-vr2 r2_s 0 pulse(0 {vdd} 2n 100p 100p 1n 20n)
-vf2 f2_s 0 pulse(0 {vdd} 4n 100p 100p 1n 20n)
+rclr clear_s clear 500
+vr2 r2_s 0 pulse(0 {vdd} 2n 100p 100p 3.2n 20n)
+vf2 f2_s 0 pulse(0 {vdd} 4n 100p 100p 1.2n 20n)
+vclr2 clear2_s 0 pulse({vdd} 0 1.5n 100p 100p 3.5n 20n)
 rr2 r2_s r2_in 500
 rf2 f2_s f2_in 500
+rclr2 clear2_s clear2 500
 
 * BIAS
 * One bias cell for each instance, all on vdda, so that i(vdda_e) is the fifth block alone.
@@ -31,12 +36,12 @@ xbias_d vdda 0 0 vdda vdda ib_d bias
 xbias_e vdda 0 0 vdda vdda ib_e bias
 
 * DEVICES UNDER TEST
-*                          c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0
-xa vdda 0 ib_a 0 0 r_in f_in lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
-xb vdda 0 ib_b 0 0 r_in f_in hi hi hi hi hi lo lo lo lo lo lo rb fb excess_delay
-xc vdda 0 ib_c 0 0 r_in f_in hi hi hi hi lo lo lo lo lo lo lo rc fc excess_delay
-xd vdda 0 ib_d 0 0 r_in f_in lo lo lo lo hi lo lo lo lo lo lo rd fd excess_delay
-xe vdda_e 0 ib_e 0 0 r2_in f2_in lo lo lo hi hi hi lo lo lo lo lo re fe excess_delay
+*                                  c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0
+xa vdda 0 ib_a rst 0 clear r_in f_in lo lo lo lo lo lo lo lo lo lo lo lo ra fa excess_delay
+xb vdda 0 ib_b rst 0 clear r_in f_in hi hi hi hi hi lo lo lo lo lo lo lo rb fb excess_delay
+xc vdda 0 ib_c rst 0 clear r_in f_in hi hi hi hi lo lo lo lo lo lo lo lo rc fc excess_delay
+xd vdda 0 ib_d rst 0 clear r_in f_in lo lo lo lo hi lo lo lo lo lo lo lo rd fd excess_delay
+xe vdda_e 0 ib_e rst 0 clear2 r2_in f2_in lo lo lo hi lo hi hi lo lo lo lo lo re fe excess_delay
 
 * LOADS
 xla ra 0 0 vdda vdda la sky130_fd_sc_hd__inv_1
@@ -67,15 +72,19 @@ cw_fe fe 0 10f
 .meas tran t_min trig v(r_in) val={vdd/2} rise=1 targ v(ra) val={vdd/2} rise=1
 .meas tran t_max trig v(r_in) val={vdd/2} rise=1 targ v(rb) val={vdd/2} rise=1
 .meas tran t_c15 trig v(r_in) val={vdd/2} rise=1 targ v(rc) val={vdd/2} rise=1
-.meas tran t_f127 trig v(r_in) val={vdd/2} rise=1 targ v(rd) val={vdd/2} rise=1
+.meas tran t_f255 trig v(r_in) val={vdd/2} rise=1 targ v(rd) val={vdd/2} rise=1
+.meas tran t_min_f trig v(f_in) val={vdd/2} rise=1 targ v(fa) val={vdd/2} rise=1
+.meas tran t_e3 trig v(r2_in) val={vdd/2} rise=3 targ v(re) val={vdd/2} rise=3
 .meas tran t_e trig v(r2_in) val={vdd/2} rise=2 targ v(re) val={vdd/2} rise=2
 .meas tran w_e trig v(re) val={vdd/2} rise=2 targ v(re) val={vdd/2} fall=2
 .meas tran i_e avg i(vdda_e) from=20n to=60n
 .meas tran min_ns param='t_min*1e9'
+.meas tran min_f_ns param='t_min_f*1e9'
 .meas tran max_ns param='t_max*1e9'
 .meas tran coarse_step_ns param='(t_c15-t_min)/15*1e9'
-.meas tran fine_step_ps param='(t_f127-t_min)/127*1e12'
+.meas tran fine_step_ps param='(t_f255-t_min)/255*1e12'
 .meas tran mid_ns param='t_e*1e9'
+.meas tran mid_swapped_ns param='t_e3*1e9'
 .meas tran out_width_ns param='w_e*1e9'
 .meas tran i_avg_ua param='-i_e*1e6'
 .end

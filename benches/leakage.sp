@@ -13,7 +13,7 @@ vdda_excess vdda_excess 0 {vdd}
 vddd vddd 0 {vddd}
 
 * CONTROLS AS ALNAR_CTRL HOLDS THEM IN POWER-DOWN
-* pd_a and rst high, acq low, coarse 1000 and fine 64 (Gray 1100000)
+* pd_a and rst high, acq low, coarse 1000 and fine 64 (Gray 01100000)
 .subckt level out vddd value=0
 vsource in 0 {value}
 rsource in drive 500
@@ -26,6 +26,7 @@ xc3 c3 vddd level value={vddd}
 xc2 c2 vddd level value=0
 xc1 c1 vddd level value=0
 xc0 c0 vddd level value=0
+xg7 g7 vddd level value=0
 xg6 g6 vddd level value={vddd}
 xg5 g5 vddd level value={vddd}
 xg4 g4 vddd level value=0
@@ -57,7 +58,7 @@ xsampler vdda_sampler 0 rst r_phase f_phase r_sampler f_sampler clear line_in ta
 + tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 done tdc_sampler
-xexcess vdda_excess 0 ib_ed rst pd_a r_sampler f_sampler c3 c2 c1 c0 g6 g5 g4 g3 g2 g1 g0 r_excess f_excess
+xexcess vdda_excess 0 ib_ed rst pd_a clear r_sampler f_sampler c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0 r_excess f_excess
 + excess_delay
 
 * LOGIC INPUTS

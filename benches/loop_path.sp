@@ -49,8 +49,8 @@ xsampler vdda 0 rst r_phase f_phase r_sampler f_sampler clear line_in tap0 tap1 
 + tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 line_end replica_in replica_out
 + therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 done tdc_sampler
-xexcess vdda 0 ib_ed rst pd_a r_sampler f_sampler code_low code_low code_low code_low code_low code_low
-+ code_low code_low code_low code_low code_low r_excess f_excess excess_delay
+xexcess vdda 0 ib_ed rst pd_a clear r_sampler f_sampler code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low r_excess f_excess excess_delay
 
 * LOADS: the VTC's inputs on the excess delay, kit buffers at the logic's inputs
 xload_r r_excess 0 0 vdda vdda r_next sky130_fd_sc_hd__inv_1
