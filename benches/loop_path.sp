@@ -99,4 +99,12 @@ cw_ib_ed ib_ed 0 30f
 .meas tran phase_ns param='(phase3 - vtc3)*1e9'
 .meas tran sampler_ns param='(sampler3 - phase3)*1e9'
 .meas tran excess_ns param='(excess3 - sampler3)*1e9'
+
+* EXCESS-DELAY INPUT AT FULL SCALE
+* r_sampler rises with the pulse and falls once the sampler has cleared, after f, so r_high_ns is
+* the widest pulse and the clear. The loop needs tperiod less fpath_ns of excess delay here.
+.meas tran r_rise3 when v(r_sampler)={vdd/2} rise=3
+.meas tran r_fall3 when v(r_sampler)={vdd/2} fall=3
+.meas tran pulse_ns param='(sampler3 - r_rise3)*1e9'
+.meas tran r_high_ns param='(r_fall3 - r_rise3)*1e9'
 .end
