@@ -180,6 +180,8 @@ xlf f_out 0 0 vdda vdda nf sky130_fd_sc_hd__inv_1
 cw_r r_out 0 10f
 cw_f f_out 0 10f
 
+* Trapezoidal integration stopped on a time step too small at the first code change.
+.option method=gear
 .tran 20p {t32}
 .csparam vdd_c={vdd}
 .csparam passes=32

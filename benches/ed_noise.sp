@@ -4,14 +4,13 @@ excess_delay width jitter, estimated from .noise
 * silent in ngspice. One ramp stage is held where it crosses: its source
 * current noise is integrated over each ramp of the path, and the noise of its
 * inverter at the trip point is divided by the ramp slope. The path is coarse 5
-* and fine 64, about 18 ns of ramps. The bias is made noiseless here, so the
+* and fine 64, two ramps of about 11 ns in all at typical. The bias is made noiseless here, so the
 * noise of the two vbn nets is not included. r and f are uncorrelated, so the
 * width jitter is sqrt(2) times one path.
 
 .option sparse
 
-* RAMP TIMES AT COARSE 5, FINE 64 (ns) AND CORNER UNIT DELAY
-.param t1=0.8 t2=0.8 t3=8.8 t4=3.2 t5=4.4
+* CORNER UNIT DELAY
 .param delta_ps={vdd > 1.9 ? 152.5 : (vdd < 1.7 ? 417.5 : 250)}
 .csparam vdd_c={vdd}
 .csparam delta_c={delta_ps}
@@ -59,12 +58,13 @@ let n = length(f)
 let fl = f[0,n-2]
 let fh = f[1,n-1]
 let pi = 3.14159265
-compose tramp values 0.8e-9 0.8e-9 8.8e-9 3.2e-9 4.4e-9
-compose share values 1 1 1 1 0.5
+* ramp times at coarse 5 and fine 64, typical; the fine ramp runs at twice the current
+compose tramp values 7.8e-9 3.2e-9
+compose share values 1 0.5
 let var_ramp = 0
 let var_inv_unit = 0
 let k = 0
-while k < 5
+while k < 2
   let tr = tramp[k]
   let w = (sin(pi*f*tr)/(pi*f))^2
   let g = s*w

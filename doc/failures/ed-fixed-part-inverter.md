@@ -7,3 +7,5 @@ A single instance at slow_cold, timed node by node, gave 0.44 ns from the input 
 Cause: each ramp's inverter was l=0.5, chosen to limit crowbar on a slow ramp. Its gate loads the ramp node and its output follows the ramp slowly.
 
 Fix: the ramp inverter is l=0.15 with the same widths. The single instance then gave 2.37 ns at slow_cold. At coarse 5 and fine 64, 50 MHz and typical, the block's supply current fell from 111.6 to 103.7 uA, because the short inverter's crowbar costs less than the gate charge it saves.
+
+With the ramp switch moved above the source (see the note on f minus r and the pulse width) the input to go and the ramps got shorter again.
