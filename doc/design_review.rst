@@ -185,7 +185,11 @@ README.
      - serious
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
-     - Row ed_match (bench ed_match): unmet, the swap is not built yet.
+     - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
+       widths 0 to 17 LSB, each on both chain assignments): swap built. The first run of the swapped
+       chains read 16.1 ps at typical and 24.1 ps at slow_cold; after the fixes in
+       the failure notes the first ten passes at typical read 1.67 ps, with 1.1 ps between the
+       assignments. The full run at every corner is still to be made.
    * - F7
      - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
        branches, so coupling through the bias cell was never simulated.
@@ -207,8 +211,10 @@ README.
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: unmet, -2.2 ns at slow_cold, 6.1 ns at
-       typical and 10.3 ns at fast_hot.
+     - Row ed_headroom (bench loop_path) at every corner: -2.2 ns at slow_cold on the first
+       circuit's excess delay, not rerun yet. The two-ramp chains bring ed_min to 1.22 ns at
+       slow_cold and 0.59 ns at fast_hot (bench ed_range), which leaves about 2.5 ns at slow_cold
+       if the f path stays at 16.3 ns; ed_max is 22.7 ns at fast_hot.
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.
@@ -241,4 +247,6 @@ README.
      - serious
      - Chains start on an edge and latch their code and an r/f tag at entry; the swap toggles on
        the sampler's clear.
-     - Not built yet (comes with the chain swap of F6).
+     - Built: each chain starts on an edge pulse and latches its code and tag as it starts, and the
+       swap flips on clear only once both inputs are low. loop_path prints r_high_ns, the time the
+       excess delay's r input stays high at u = 16; the margin itself is not printed yet.
