@@ -1,0 +1,602 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/delay_array.tcl
+
+set build build/layout
+if {[info exists unit_try]} {}
+file mkdir $build
+cd $build
+
+# Lengths below are in Magic's internal units (5 nm) unless a name ends in _um.
+proc u {um} { expr {int(round($um * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# The contacts carry the minimum enclosure on every side. The pads add what via2.4a, met3.4 and
+# met4.3 ask beyond it.
+proc via {layer x y} {
+    switch $layer {
+        via1 { box1 metal1 $x $y 52 64; box1 metal2 $x $y 52 64; box1 via1 $x $y 52 52 }
+        via2 { box1 metal2 $x $y 64 100; box1 metal3 $x $y 76 76; box1 via2 $x $y 64 64 }
+        via3 { box1 metal3 $x $y 76 76; box1 metal4 $x $y 76 76; box1 via3 $x $y 64 64 }
+    }
+}
+
+proc box1 {layer x y w h} {
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# DEVICE CELLS
+# Each size is drawn once by the kit's generator into its own cell. Its geometry is read back from
+# the saved file, because the generator shifts a device that has gate contacts on one side only.
+proc read_rects {file} {
+    set rects [dict create]
+    set layer ""
+    set in [open $file]
+    while {[gets $in line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $in
+    return $rects
+}
+
+proc extent {rects layers} {
+    set box {}
+    foreach layer $layers {
+        if {![dict exists $rects $layer]} continue
+        foreach r [dict get $rects $layer] {
+            if {$box eq {}} { set box $r; continue }
+            lassign $box a b c d
+            lassign $r x1 y1 x2 y2
+            set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        }
+    }
+    return $box
+}
+
+set devices [dict create]
+
+proc device {kind w l nf} {
+    global devices
+    set name [string map {. p} "da_${kind}_w${w}_l${l}_nf${nf}"]
+    if {[dict exists $devices $name]} { return $name }
+    set type [dict get {
+        n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8
+        plvt sky130_fd_pr__pfet_01v8_lvt phvt sky130_fd_pr__pfet_01v8_hvt
+    } $kind]
+    set pfet [string match p* $kind]
+    set side [expr {$pfet ? {topc 0 botc 1 viagt 100} : {topc 1 botc 0 viagb 100}}]
+    set params [dict merge [sky130::${type}_defaults] [list w $w l $l nf $nf] $side]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${type}_draw $params
+    save $name
+
+    set rects [read_rects $name.mag]
+    set diff [extent $rects {ndiff pdiff}]
+    lassign $diff -> dy1 -> dy2
+    set ring [extent $rects {psubdiff nsubdiff}]
+    set pads {}
+    set bar {}
+    foreach r [dict get $rects metal1] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 >= $dy2} { if {$pfet} { lappend bar $r } else { lappend pads $r } }
+        if {$y2 <= $dy1} { if {$pfet} { lappend pads $r } else { lappend bar $r } }
+    }
+    set pitch [expr {[u $l] + 58}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {int(round(($i - $nf / 2.0) * $pitch))}]
+    }
+    set padbox [extent [dict create m $pads] m]
+    dict set devices $name [dict create pfet $pfet ring $ring diff $diff strips $strips \
+        pads $padbox bar [extent [dict create m $bar] m] well [extent $rects {pwell nwell}]]
+    return $name
+}
+
+proc mim {size} {
+    global devices
+    set name [string map {. p} "da_mim_$size"]
+    if {[dict exists $devices $name]} { return $name }
+    set type sky130_fd_pr__cap_mim_m3_1
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] [list w $size l $size]]
+    save $name
+    set rects [read_rects $name.mag]
+    set top [extent $rects mimcapcontact]
+    set contact [lmap r [dict get $rects metal4] { if {[lindex $r 0] > [lindex $top 2]} { set r } else continue }]
+    dict set devices $name [dict create m3 [extent $rects metal3] top $top \
+        capm [extent $rects mimcap] bottom [extent [dict create m $contact] m]]
+    return $name
+}
+
+proc place {cell x y {orient 0}} {
+    snap internal
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent $x $y
+}
+
+# STRIPE
+# A stripe is a row of nfets on the vssa rail at the bottom and a row of pfets under the vdda rail at
+# the top, with a channel of horizontal metal3 tracks between them. Every terminal drops on metal2
+# to its rail or to its track. A net used by both rows has one track in each half of the channel,
+# joined by a metal2 column in the left margin, so that no nfet stub ever meets a pfet stub.
+set rail 96
+set track_pitch 140
+set column_pitch 120
+
+# nfets, pfets: lists of {kind w l nf gate source drain}, or {gap width}.
+# tracks: nfet half then pfet half, bottom to top. global: tracks that run the whole width.
+# caps: {size top bottom left} over the nfet row, bottom plate on vssa.
+proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}}} {
+    global devices rail track_pitch column_pitch
+    foreach d [concat $nfets $pfets] {
+        if {[lindex $d 0] ne "gap"} { device {*}[lrange $d 0 3] }
+    }
+    foreach c [concat $caps $reserve] { mim [lindex $c 0] }
+    cellname create $name
+    load $name
+
+    # ROWS
+    set placed {}
+    set nrow_top 0
+    set x $margin
+    set first 1
+    foreach d $nfets {
+        if {[lindex $d 0] eq "gap"} { set x [expr {$x + [lindex $d 1]}]; set first 1; continue }
+        set cell [device {*}[lrange $d 0 3]]
+        set g [dict get $devices $cell]
+        lassign [dict get $g ring] rx1 ry1 rx2 ry2
+        lassign [dict get $g bar] -> by1
+        if {!$first} { set x [expr {$x + 80}] }
+        set cx [expr {$x - $rx1}]
+        set cy [expr {24 - $by1}]
+        place $cell $cx $cy
+        lappend placed [list $cell $cx $cy {*}[lrange $d 4 6]]
+        set x [expr {$cx + $rx2}]
+        set nrow_top [expr {max($nrow_top, $cy + $ry2)}]
+        set first 0
+    }
+    set nright $x
+    set pdevices {}
+    set prow_height 0
+    set x $margin
+    set first 1
+    foreach d $pfets {
+        if {[lindex $d 0] eq "gap"} { set x [expr {$x + [lindex $d 1]}]; set first 1; continue }
+        set cell [device {*}[lrange $d 0 3]]
+        set g [dict get $devices $cell]
+        lassign [dict get $g ring] rx1 ry1 rx2 ry2
+        lassign [dict get $g bar] -> -> -> by2
+        if {!$first} { set x [expr {$x + 80}] }
+        set cx [expr {$x - $rx1}]
+        lappend pdevices [list $cell $cx [expr {-$by2 - 24}] {*}[lrange $d 4 6]]
+        set x [expr {$cx + $rx2}]
+        set prow_height [expr {max($prow_height, $by2 - $ry1 + 24)}]
+        set first 0
+    }
+    set pright $x
+    if {$width == 0} { set width [expr {max($nright, $pright) + 160}] }
+
+    # CHANNEL
+    # Tracks keep 1.34 um from every MIM (capm.11).
+    set channel [expr {$nrow_top + 100}]
+    foreach c [concat $caps $reserve] {
+        set g [dict get $devices [mim [lindex $c 0]]]
+        lassign [dict get $g m3] -> my1
+        lassign [dict get $g capm] -> -> -> cy2
+        set channel [expr {max($channel, $rail + 300 - $my1 + $cy2 + 310)}]
+    }
+    set ty [dict create]
+    set i 0
+    foreach t [concat $ntracks $ptracks] {
+        dict set ty $t [expr {$channel + $i * $track_pitch}]
+        incr i
+    }
+    set channel_top [expr {$channel + ($i - 1) * $track_pitch + 100}]
+    set top [expr {$channel_top + $prow_height}]
+    foreach d $pdevices {
+        lassign $d cell cx cy
+        place $cell $cx [expr {$top + $cy}]
+        lappend placed [lreplace $d 2 2 [expr {$top + $cy}]]
+    }
+    set height [expr {$top}]
+
+    # RAILS
+    foreach layer {metal1 metal2} {
+        rect $layer 0 0 $width $rail
+        rect $layer 0 [expr {$height - $rail}] $width $height
+    }
+    for {set x 100} {$x < $width - 60} {incr x 200} {
+        box1 via1 $x [expr {$rail / 2}] 52 52
+        box1 via1 $x [expr {$height - $rail / 2}] 52 52
+    }
+    set wells {}
+    foreach d $placed {
+        lassign $d cell cx cy
+        set g [dict get $devices $cell]
+        if {![dict get $g pfet]} continue
+        lassign [dict get $g well] wx1 wy1 wx2 wy2
+        lappend wells [expr {$cy + $wy1}]
+    }
+    if {[llength $wells]} { rect nwell 0 [tcl::mathfunc::min {*}$wells] $width [expr {$height + 30}] }
+
+    # STUBS
+    set spans [dict create]
+    dict for {t xs} $reach { foreach x $xs { dict lappend spans $t $x } }
+    foreach d $placed {
+        lassign $d cell cx cy gate source drain
+        set g [dict get $devices $cell]
+        set pfet [dict get $g pfet]
+        set railnet [expr {$pfet ? "vdda" : "vssa"}]
+        set half [expr {$pfet ? "p" : "n"}]
+        set rail_y [expr {$pfet ? $height - $rail / 2 : $rail / 2}]
+        lassign [dict get $g diff] -> dy1 -> dy2
+        set inner [expr {$pfet ? $cy + $dy1 + 40 : $cy + $dy2 - 40}]
+        set outer [expr {$pfet ? $cy + $dy2 - 40 : $cy + $dy1 + 40}]
+        set strips [dict get $g strips]
+        set i 0
+        foreach sx $strips {
+            set net [expr {$i % 2 ? $drain : $source}]
+            set x [expr {$cx + $sx}]
+            if {$net eq $railnet} {
+                via via1 $x $outer
+                rect metal2 [expr {$x - 26}] $outer [expr {$x + 26}] $rail_y
+            } else {
+                set track [track_name $net $half $ty]
+                via via1 $x $inner
+                rect metal2 [expr {$x - 26}] $inner [expr {$x + 26}] [dict get $ty $track]
+                via via2 $x [dict get $ty $track]
+                dict lappend spans $track $x
+            }
+            incr i
+        }
+        lassign [dict get $g pads] px1 py1 px2 py2
+        set gx [expr {$cx + [lindex $strips 0] - 90}]
+        set gy [expr {$cy + ($py1 + $py2) / 2}]
+        rect metal1 [expr {$gx - 26}] [expr {$cy + $py1}] [expr {$cx + $px2}] [expr {$cy + $py2}]
+        via via1 $gx $gy
+        set track [track_name $gate $half $ty]
+        rect metal2 [expr {$gx - 26}] $gy [expr {$gx + 26}] [dict get $ty $track]
+        via via2 $gx [dict get $ty $track]
+        dict lappend spans $track $gx
+    }
+
+    # CAPACITORS
+    foreach c $caps {
+        lassign $c size topnet bottomnet left
+        set cell [mim $size]
+        set g [dict get $devices $cell]
+        lassign [dict get $g m3] mx1 my1 mx2 my2
+        set cx [expr {$left - $mx1}]
+        set cy [expr {$rail + 300 - $my1}]
+        place $cell $cx $cy
+        lassign [dict get $g bottom] bx1 by1 bx2 by2
+        set x [expr {$cx + ($bx1 + $bx2) / 2}]
+        if {$bottomnet eq "vssa"} {
+            rect metal4 [expr {$x - 38}] [expr {$cy + $by1 + 20}] [expr {$x + 38}] [expr {$rail / 2}]
+            via via3 $x [expr {$rail / 2}]
+            via via2 $x [expr {$rail / 2}]
+            box1 metal3 $x [expr {$rail / 2}] 100 100
+        } else {
+            set track [track_name $bottomnet n $ty]
+            rect metal4 [expr {$x - 38}] [expr {$cy + $by2 - 20}] [expr {$x + 38}] [dict get $ty $track]
+            via via3 $x [dict get $ty $track]
+            dict lappend spans $track $x
+        }
+        lassign [dict get $g top] tx1 ty1 tx2 ty2
+        set track [track_name $topnet n $ty]
+        set x [expr {$cx + ($tx1 + $tx2) / 2}]
+        rect metal4 [expr {$x - 38}] [expr {$cy + $ty2 - 20}] [expr {$x + 38}] [dict get $ty $track]
+        via via3 $x [dict get $ty $track]
+        dict lappend spans $track $x
+    }
+
+    # MARGIN COLUMNS
+    set column 80
+    foreach {from to} {vssa_t rail_vssa vdda_t rail_vdda} {
+        set y1 [dict get $ty $from]
+        set y2 [expr {$to eq "rail_vssa" ? $rail / 2 : $height - $rail / 2}]
+        rect metal2 [expr {$column - 26}] $y1 [expr {$column + 26}] $y2
+        via via2 $column $y1
+        dict lappend spans $from $column
+        incr column $column_pitch
+    }
+    foreach t $ntracks {
+        set net [string range $t 0 end-2]
+        if {[string range $t end-1 end] ne "_n" || ![dict exists $ty ${net}_p]} continue
+        if {![dict exists $spans $t] && ![dict exists $spans ${net}_p]} continue
+        set y1 [dict get $ty $t]
+        set y2 [dict get $ty ${net}_p]
+        rect metal2 [expr {$column - 26}] $y1 [expr {$column + 26}] $y2
+        via via2 $column $y1
+        via via2 $column $y2
+        dict lappend spans $t $column
+        dict lappend spans ${net}_p $column
+        incr column $column_pitch
+    }
+
+    # TRACKS
+    dict for {t y} $ty {
+        if {$t in $global} {
+            rect metal3 0 [expr {$y - 38}] $width [expr {$y + 38}]
+        } elseif {[dict exists $spans $t]} {
+            set xs [dict get $spans $t]
+            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 38}] [expr {$y - 38}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 38}] [expr {$y + 38}]
+        }
+    }
+    property FIXED_BBOX "0 0 $width $height"
+    save $name
+    set extents [dict map {t xs} $spans { list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] }]
+    return [dict create width $width height $height tracks $ty spans $extents]
+}
+
+proc track_name {net half ty} {
+    if {$net eq "vssa"} { return vssa_t }
+    if {$net eq "vdda"} { return vdda_t }
+    if {[dict exists $ty ${net}_$half]} { return ${net}_$half }
+    if {[dict exists $ty $net]} { return $net }
+    error "no track for $net in the $half half"
+}
+
+# UNIT
+# Every unit carries the devices of a tap load. Where the schematic has no load, they are tied off
+# as dummies, so that every unit sees the same surroundings.
+set unit_ntracks {vssa_t vbn sn1 sn2 clearn rclearn in_n middle_n out_n}
+set unit_ptracks {in_p middle_p out_p sp1 sp2 clearb rclearb vbp vdda_t}
+set unit_global {vssa_t vbn clearn rclearn clearb rclearb vbp vdda_t}
+
+proc unit {name cmid load clear width {reach {}}} {
+    global unit_ntracks unit_ptracks unit_global
+    set dummy [expr {$clear eq "dummy"}]
+    set clearn [expr {$clear eq "replica" ? "rclearn" : "clearn"}]
+    set clearb [expr {$clear eq "replica" ? "rclearb" : "clearb"}]
+    set tap [expr {$load ? "out" : "vssa"}]
+    set nfets [list \
+        [list n 4 1.5 6 vbn vssa sn1] \
+        [list n 4 0.5 1 in sn1 middle] \
+        [list n 4 0.5 2 vbn vssa sn2] \
+        [list n 3 0.5 1 middle sn2 out] \
+        [list n 1.5 0.15 1 $clearn vssa out] \
+        [list n 0.84 0.15 1 $tap vssa vssa] \
+        [list n 1 0.15 1 $tap vssa vssa]]
+    set tap [expr {$load ? "out" : "vdda"}]
+    set pfets [list \
+        [list plvt 0.42 8 1 vbp vdda sp1] \
+        [list plvt 0.5 0.35 1 in sp1 middle] \
+        [list plvt 4 1 6 vbp vdda sp2] \
+        [list plvt 4 0.35 1 middle sp2 out] \
+        [list p 2 0.15 1 $clearb vdda middle] \
+        [list p 2 0.15 1 $tap vdda vdda]]
+    set caps [list [list $cmid middle vssa 800] [list 1.5 out vssa 2400]]
+    if {$cmid > 3} { lset caps 1 3 2800 }
+    if {$dummy} {
+        set nfets [lmap d $nfets { list {*}[lrange $d 0 3] vssa vssa vssa }]
+        set pfets [lmap d $pfets { list {*}[lrange $d 0 3] vdda vdda vdda }]
+        set caps [lmap c $caps { lreplace $c 1 1 vssa }]
+    }
+    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $unit_global $caps $width 700 $reach {{4.1}}
+}
+
+# BIAS, CLAMPS AND CLEAR DRIVERS
+proc bias_block {name reach} {
+    set nfets {
+        {n 2.41 1.5 1 vbn vssa vbn}
+        {n 1 1.5 1 bias_feed vssa bias_feed}
+        {n 1 1.5 6 bias_feed vssa vbp}
+        {n 0.42 1 1 pd_a vssa pd_b}
+        {n 1 0.5 1 pd_a vssa vbn}
+        {n 0.42 0.5 1 pd_a vssa bias_feed}
+        {n 2 0.15 1 clear vssa clearb}
+        {n 2 0.15 1 rst vssa clearb}
+        {n 2 0.15 1 clearb vssa clearn}
+        {n 0.5 0.15 1 replica_in vssa replica_low}
+        {n 1 0.15 1 replica_low vssa rclearb}
+        {n 1 0.15 1 rst vssa rclearb}
+        {n 0.5 0.15 1 rclearb vssa rclearn}
+    }
+    set pfets {
+        {plvt 4 1 1 ib_line vdda ib_line}
+        {plvt 4 1 6 ib_line vdda vbn}
+        {plvt 4 1 1 ib_line vdda bias_feed}
+        {plvt 2.41 1 1 vbp vdda vbp}
+        {phvt 0.42 1 1 pd_a vdda pd_b}
+        {p 0.42 0.5 1 pd_b vdda ib_line}
+        {p 1 0.5 1 pd_b vdda vbp}
+        {p 4 0.15 1 clear vdda clear_mid}
+        {p 4 0.15 1 rst clear_mid clearb}
+        {p 4 0.15 1 clearb vdda clearn}
+        {p 1 0.15 1 replica_in vdda replica_low}
+        {p 2 0.15 1 replica_low vdda rclear_mid}
+        {p 2 0.15 1 rst rclear_mid rclearb}
+        {p 1 0.15 1 rclearb vdda rclearn}
+    }
+    set shared {vbn vbp bias_feed pd_a pd_b clear rst clearb clearn replica_in replica_low rclearb rclearn}
+    set ntracks [concat vssa_t [lmap n $shared { string cat $n _n }]]
+    set ptracks [concat [lmap n $shared { string cat $n _p }] ib_line clear_mid rclear_mid vdda_t]
+    set caps {{10 vbn vssa 3800} {10 vdda vbp 6600}}
+    set margin [expr {80 + 15 * 120 + 200}]
+    stripe $name $nfets $pfets $ntracks $ptracks {} $caps 0 $margin $reach
+}
+
+# ARRAY
+# Two rows of units, the upper one turned by 180 degrees and shifted by half a unit. The line
+# steps from row to row, so every link is the same half-unit run in the channel between the rows,
+# on track a upwards and on track b downwards. The replica continues the same pattern at the right
+# end, and a dummy unit closes each row.
+set order {
+    xfront1 xfront2 xunit1 xunit2 xunit3 xunit4 xunit5 xunit6 xunit7 xunit8 xunit9 xunit10
+    xunit11 xunit12 xunit13 xunit14 xunit15 xunit16 xend1 xend2 xreplica1 xreplica2 xreplica3 xreplica4
+}
+set nets {
+    line_in front1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
+    tap15 tap16 end1 line_end replica_in replica1 replica2 replica3 replica_out
+}
+set offset 400
+
+proc array {} {
+    global order nets offset
+    set probe [unit da_unit_probe 2.8 0 main 0]
+    set width [dict get $probe width]
+    if {$width % 2} { incr width }
+    set half [expr {$width / 2}]
+    set pin_in [expr {$half - $offset}]
+    set pin_out [expr {$half + $offset}]
+    set reach [list in_p $pin_in out_p $pin_out]
+    set unit [unit da_unit 2.8 0 main $width $reach]
+    unit da_unit_load 2.8 1 main $width $reach
+    unit da_unit_replica 4.1 1 replica $width $reach
+    unit da_unit_dummy 2.8 0 dummy $width
+    set height [dict get $unit height]
+    set ty [dict get $unit tracks]
+    set track_a [expr {$height + 150}]
+    set track_b [expr {$track_a + 140}]
+    set row1 [expr {$track_b + 150}]
+    set top [expr {$row1 + $height}]
+
+    # TOP CELL
+    cellname create delay_array
+    load delay_array
+    set slots [expr {[llength $order] / 2 + 2}]
+    for {set s 0} {$s < $slots} {incr s} {
+        set p0 [expr {2 * ($s - 1)}]
+        set p1 [expr {$p0 + 1}]
+        if {$s == 0 || $s == $slots - 1} {
+            place da_unit_dummy [expr {$s * $width}] 0
+            place da_unit_dummy [expr {($s + 1) * $width + $half}] $top 180
+            continue
+        }
+        place [unit_cell [lindex $order $p0]] [expr {$s * $width}] 0
+        place [unit_cell [lindex $order $p1]] [expr {($s + 1) * $width + $half}] $top 180
+    }
+
+    # LINKS
+    set pins {}
+    for {set p 0} {$p < [llength $order]} {incr p} {
+        set s [expr {$p / 2 + 1}]
+        if {$p % 2 == 0} {
+            set x0 [expr {$s * $width}]
+            lappend pins [list $p in [expr {$x0 + $pin_in}] [dict get $ty in_p] $track_b]
+            lappend pins [list $p out [expr {$x0 + $pin_out}] [dict get $ty out_p] $track_a]
+        } else {
+            set x0 [expr {$s * $width + $half}]
+            lappend pins [list $p in [expr {$x0 + $width - $pin_in}] [expr {$top - [dict get $ty in_p]}] $track_a]
+            lappend pins [list $p out [expr {$x0 + $width - $pin_out}] [expr {$top - [dict get $ty out_p]}] $track_b]
+        }
+    }
+    foreach pin $pins {
+        lassign $pin p side x y track
+        via via3 $x $y
+        rect metal4 [expr {$x - 38}] $y [expr {$x + 38}] $track
+        via via3 $x $track
+    }
+    set ends {}
+    foreach pin $pins {
+        lassign $pin p side x y track
+        set net [lindex $nets [expr {$p + ($side eq "out") + ($p >= 20)}]]
+        dict lappend ends $net [list $x $track]
+    }
+    dict for {net points} $ends {
+        lassign [lindex $points 0] x track
+        if {[llength $points] == 2} {
+            set x2 [lindex $points 1 0]
+        } elseif {$net in {line_in replica_in}} {
+            set x2 [expr {$x - $half / 2 + 150}]
+        } else {
+            set x2 [expr {$x + $half / 2 - 150}]
+        }
+        rect metal3 [expr {min($x, $x2) - 38}] [expr {$track - 38}] [expr {max($x, $x2) + 38}] [expr {$track + 38}]
+        if {![string match {end1} $net] && ![regexp {^(front1|replica[123])$} $net]} {
+            port_label $net [expr {($x + $x2) / 2}] $track metal3
+        }
+    }
+
+    # BIAS
+    set columns {vssa_t vdda_t vbn vbp clearn clearb rclearn rclearb}
+    set column_x [dict create]
+    set i 0
+    foreach net $columns {
+        dict set column_x $net [expr {-300 - $i * 160}]
+        incr i
+    }
+    set bias_x [expr {-300 - $i * 160 - 2000}]
+    set reach [dict create]
+    dict for {net x} $column_x {
+        set track [expr {$net in {vssa_t vdda_t} ? $net : "${net}_p"}]
+        dict lappend reach $track [expr {$x - $bias_x}]
+    }
+    set replica_x [expr {([llength $order] / 2 - 1) * $width + $width - 600}]
+    dict lappend reach replica_in_p [expr {$replica_x - $bias_x}]
+    set bias [bias_block da_bias $reach]
+    load delay_array
+    set bias_y [expr {-[dict get $bias height] - 200}]
+    place da_bias $bias_x $bias_y
+    set bias_ty [dict get $bias tracks]
+    dict for {net x} $column_x {
+        set track [expr {$net in {vssa_t vdda_t} ? $net : "${net}_p"}]
+        set yb [expr {$bias_y + [dict get $bias_ty $track]}]
+        set y0 [dict get $ty $net]
+        set y1 [expr {$top - $y0}]
+        rect metal4 [expr {$x - 38}] $yb [expr {$x + 38}] $y1
+        via via3 $x $yb
+        via via3 $x $y0
+        via via3 $x $y1
+        rect metal3 [expr {$x - 38}] [expr {$y0 - 38}] 0 [expr {$y0 + 38}]
+        rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] [expr {$width + $half}] [expr {$y1 + 38}]
+    }
+    set yb [expr {$bias_y + [dict get $bias_ty replica_in_p]}]
+    rect metal4 [expr {$replica_x - 38}] $yb [expr {$replica_x + 38}] $track_b
+    via via3 $replica_x $yb
+    via via3 $replica_x $track_b
+    set p20 [lindex [dict get $ends replica_in] 0 0]
+    rect metal3 [expr {$replica_x - 38}] [expr {$track_b - 38}] [expr {$p20 + 38}] [expr {$track_b + 38}]
+
+    # PORTS
+    foreach {net track} {ib_line ib_line rst rst_p pd_a pd_a_p clear clear_p vbn vbn_p vbp vbp_p} {
+        set y [expr {$bias_y + [dict get $bias_ty $track]}]
+        set x [expr {$bias_x + [lindex [dict get $bias spans $track] 0]}]
+        box1 metal3 $x $y 76 76
+        port_label $net $x $y metal3
+    }
+    box1 metal1 200 48 80 80
+    port_label vssa 200 48 metal1
+    box1 metal1 200 [expr {$height - 48}] 80 80
+    port_label vdda 200 [expr {$height - 48}] metal1
+    return [dict create width $width height $height top $top bias_x $bias_x bias_y $bias_y bias $bias]
+}
+
+proc unit_cell {instance} {
+    if {[string match xreplica* $instance]} { return da_unit_replica }
+    if {$instance in {xfront1 xend1}} { return da_unit_load }
+    return da_unit
+}
+
+proc port_label {net x y layer} {
+    box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c $layer
+    port make
+}
+
+# BUILD
+set figures [array]
+load delay_array
+select top cell
+set bbox [box values]
+puts [format "area_um2 = %.1f" [expr {([lindex $bbox 2] - [lindex $bbox 0]) * ([lindex $bbox 3] - [lindex $bbox 1]) / 40000.0}]]
+drc catchup
+drc check
+drc catchup
+puts "drc_errors = [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "  $why: [llength $boxes] at [lrange $boxes 0 40]" }
+save delay_array
+gds write delay_array
+quit -noprompt
