@@ -3,7 +3,7 @@ CONFIG := signoff/alnar.toml
 BUILD := build
 RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 
-.PHONY: all rtl test signoff convert line-benches disturbances overrange lostedge pdmid crossed cpu clean
+.PHONY: all rtl layout test signoff convert line-benches disturbances overrange lostedge pdmid crossed cpu clean
 
 all: rtl
 
@@ -13,6 +13,16 @@ rtl: $(BUILD)/rtl/alnar_ctrl.vvp
 $(BUILD)/rtl/alnar_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s alnar_ctrl_cosim -o $@ $(RTL)
+
+# DRAWN ARRAY, from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/delay_array.gds
+
+$(BUILD)/layout/delay_array.gds: layout/delay_array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/delay_array.tcl < /dev/null
+	test -s $@
 
 # CHECKS
 test: rtl

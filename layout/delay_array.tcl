@@ -443,7 +443,7 @@ set nets {
 }
 set offset 400
 
-proc array {} {
+proc draw_array {} {
     global order nets offset
     set probe [unit da_unit_probe 2.8 0 main 0]
     set width [dict get $probe width]
@@ -587,7 +587,10 @@ proc port_label {net x y layer} {
 }
 
 # BUILD
-set figures [array]
+if {[catch draw_array message]} {
+    puts stderr $message
+    quit -noprompt
+}
 load delay_array
 select top cell
 set bbox [box values]
