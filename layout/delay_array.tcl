@@ -2,11 +2,10 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/delay_array.tcl
 
 set build build/layout
-if {[info exists unit_try]} {}
 file mkdir $build
 cd $build
 
-# Lengths below are in Magic's internal units (5 nm) unless a name ends in _um.
+# Lengths are in Magic's internal units (5 nm).
 proc u {um} { expr {int(round($um * 200.0))} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -133,14 +132,12 @@ set rail 96
 set track_pitch 140
 set column_pitch 120
 
-# nfets, pfets: lists of {kind w l nf gate source drain}, or {gap width}.
+# nfets, pfets: lists of {kind w l nf gate source drain}.
 # tracks: nfet half then pfet half, bottom to top. global: tracks that run the whole width.
 # caps: {size top bottom left} over the nfet row, bottom plate on vssa.
 proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}}} {
     global devices rail track_pitch column_pitch
-    foreach d [concat $nfets $pfets] {
-        if {[lindex $d 0] ne "gap"} { device {*}[lrange $d 0 3] }
-    }
+    foreach d [concat $nfets $pfets] { device {*}[lrange $d 0 3] }
     foreach c [concat $caps $reserve] { mim [lindex $c 0] }
     cellname create $name
     load $name
@@ -151,7 +148,6 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     set x $margin
     set first 1
     foreach d $nfets {
-        if {[lindex $d 0] eq "gap"} { set x [expr {$x + [lindex $d 1]}]; set first 1; continue }
         set cell [device {*}[lrange $d 0 3]]
         set g [dict get $devices $cell]
         lassign [dict get $g ring] rx1 ry1 rx2 ry2
@@ -171,7 +167,6 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     set x $margin
     set first 1
     foreach d $pfets {
-        if {[lindex $d 0] eq "gap"} { set x [expr {$x + [lindex $d 1]}]; set first 1; continue }
         set cell [device {*}[lrange $d 0 3]]
         set g [dict get $devices $cell]
         lassign [dict get $g ring] rx1 ry1 rx2 ry2

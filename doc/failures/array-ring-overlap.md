@@ -4,4 +4,4 @@ The first drawing of the unit placed each generated device so that its guard rin
 
 Cause: every device is its own generated cell, and Magic refuses diffusion, tap and contact layers that partly overlap across cells. A part of the errors came from `getcell`, which takes its coordinates in the current snap units, and the MIM generator leaves the snap at internal units, so the devices placed after it landed at half their coordinates.
 
-Fix: the devices stand 0.4 um apart with their own rings, the pfet row gets one n-well across the whole unit, and every placement sets `snap internal` first. The unit is 32.4 um wide instead of about 28 um.
+Fix: the devices stand 0.4 um apart with their own rings, the pfet row gets one n-well across the whole unit, and every placement sets `snap internal` first. The unit is 32.4 um wide.
