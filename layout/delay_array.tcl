@@ -135,7 +135,7 @@ set column_pitch 120
 # nfets, pfets: lists of {kind w l nf gate source drain}.
 # tracks: nfet half then pfet half, bottom to top. global: tracks that run the whole width.
 # caps: {size top bottom left} over the nfet row, bottom plate on vssa.
-proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}}} {
+proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}} {joins {}}} {
     global devices rail track_pitch column_pitch
     foreach d [concat $nfets $pfets] { device {*}[lrange $d 0 3] }
     foreach c [concat $caps $reserve] { mim [lindex $c 0] }
@@ -226,6 +226,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
 
     # STUBS
     set spans [dict create]
+    set segments {}
     dict for {t xs} $reach { foreach x $xs { dict lappend spans $t $x } }
     foreach d $placed {
         lassign $d cell cx cy gate source drain
@@ -245,12 +246,14 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
             if {$net eq $railnet} {
                 via via1 $x $outer
                 rect metal2 [expr {$x - 26}] $outer [expr {$x + 26}] $rail_y
+                lappend segments [list $x $outer $rail_y $net]
             } else {
                 set track [track_name $net $half $ty]
                 via via1 $x $inner
                 rect metal2 [expr {$x - 26}] $inner [expr {$x + 26}] [dict get $ty $track]
                 via via2 $x [dict get $ty $track]
                 dict lappend spans $track $x
+                lappend segments [list $x $inner [dict get $ty $track] $net]
             }
             incr i
         }
@@ -263,14 +266,28 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
         rect metal2 [expr {$gx - 26}] $gy [expr {$gx + 26}] [dict get $ty $track]
         via via2 $gx [dict get $ty $track]
         dict lappend spans $track $gx
+        lappend segments [list $gx $gy [dict get $ty $track] $gate]
     }
 
     # CAPACITORS
+    # A cap given "left TRACK" or "right TRACK" stands beside the devices of that track, so that their
+    # stubs do not run under its bottom plate.
+    set cap_right 0
+    set lefts {}
     foreach c $caps {
         lassign $c size topnet bottomnet left
         set cell [mim $size]
         set g [dict get $devices $cell]
         lassign [dict get $g m3] mx1 my1 mx2 my2
+        lassign [dict get $g top] tx1 -> tx2
+        lassign $left side track
+        if {$side eq "left"} {
+            set left [expr {[tcl::mathfunc::min {*}[dict get $spans $track]] - 150 - ($mx2 - $mx1)}]
+        } elseif {$side eq "right"} {
+            set left [expr {max($cap_right, [tcl::mathfunc::max {*}[dict get $spans $track]] + 150)}]
+        }
+        lappend lefts $left
+        set cap_right [expr {$left + $mx2 - $mx1 + 300}]
         set cx [expr {$left - $mx1}]
         set cy [expr {$rail + 300 - $my1}]
         place $cell $cx $cy
@@ -295,6 +312,43 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
         dict lappend spans $track $x
     }
 
+    # INNER JOINS
+    # The two tracks of a signal net meet on a metal2 column inside their own span, at the first place
+    # where no other net's metal2 runs within 0.5 um over the same height.
+    foreach net $joins {
+        set low ${net}_n
+        set high ${net}_p
+        if {![dict exists $spans $low] || ![dict exists $spans $high]} continue
+        set y1 [dict get $ty $low]
+        set y2 [dict get $ty $high]
+        set xs [concat [dict get $spans $low] [dict get $spans $high]]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        set centre [expr {($x1 + $x2) / 2}]
+        set candidates {}
+        for {set x [expr {$x1 - 400}]} {$x <= $x2 + 400} {incr x 10} { lappend candidates [list [expr {abs($x - $centre)}] $x] }
+        set found ""
+        foreach candidate [lsort -integer -index 0 $candidates] {
+            set x [lindex $candidate 1]
+            set clear 1
+            foreach segment $segments {
+                lassign $segment sx sy1 sy2 snet
+                if {abs($sx - $x) >= 100 || ($snet eq $net && $sx == $x)} continue
+                if {max($sy1, $sy2) < $y1 - 60 || min($sy1, $sy2) > $y2 + 60} continue
+                set clear 0
+                break
+            }
+            if {$clear} { set found $x; break }
+        }
+        if {$found eq ""} { error "no room to join $net in $name" }
+        rect metal2 [expr {$found - 26}] $y1 [expr {$found + 26}] $y2
+        via via2 $found $y1
+        via via2 $found $y2
+        dict lappend spans $low $found
+        dict lappend spans $high $found
+        lappend segments [list $found $y1 $y2 $net]
+    }
+
     # MARGIN COLUMNS
     set column 80
     foreach {from to} {vssa_t rail_vssa vdda_t rail_vdda} {
@@ -307,7 +361,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     }
     foreach t $ntracks {
         set net [string range $t 0 end-2]
-        if {[string range $t end-1 end] ne "_n" || ![dict exists $ty ${net}_p]} continue
+        if {[string range $t end-1 end] ne "_n" || ![dict exists $ty ${net}_p] || $net in $joins} continue
         if {![dict exists $spans $t] && ![dict exists $spans ${net}_p]} continue
         set y1 [dict get $ty $t]
         set y2 [dict get $ty ${net}_p]
@@ -332,7 +386,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     property FIXED_BBOX "0 0 $width $height"
     save $name
     set extents [dict map {t xs} $spans { list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] }]
-    return [dict create width $width height $height tracks $ty spans $extents]
+    return [dict create width $width height $height tracks $ty spans $extents caps $lefts]
 }
 
 proc track_name {net half ty} {
@@ -345,12 +399,14 @@ proc track_name {net half ty} {
 
 # UNIT
 # Every unit carries the devices of a tap load. Where the schematic has no load, they are tied off
-# as dummies, so that every unit sees the same surroundings.
-set unit_ntracks {vssa_t vbn sn1 sn2 clearn rclearn in_n middle_n out_n}
-set unit_ptracks {in_p middle_p out_p sp1 sp2 clearb rclearb vbp vdda_t}
+# as dummies, so that every unit sees the same surroundings. The devices on the middle node stand
+# side by side, and the signal tracks sit in the middle of the channel with an empty track between
+# each of them and from the bias and clear tracks, to keep the middle node and the taps light.
+set unit_ntracks {vssa_t vbn sn1 sn2 clearn rclearn space1 in_n space2 out_n space3 middle_n}
+set unit_ptracks {middle_p space4 out_p space5 in_p space6 sp1 sp2 clearb rclearb vbp vdda_t}
 set unit_global {vssa_t vbn clearn rclearn clearb rclearb vbp vdda_t}
 
-proc unit {name cmid load clear width {reach {}}} {
+proc unit {name cmid load clear width {reach {}} {caps {}}} {
     global unit_ntracks unit_ptracks unit_global
     set dummy [expr {$clear eq "dummy"}]
     set clearn [expr {$clear eq "replica" ? "rclearn" : "clearn"}]
@@ -359,27 +415,26 @@ proc unit {name cmid load clear width {reach {}}} {
     set nfets [list \
         [list n 4 1.5 6 vbn vssa sn1] \
         [list n 4 0.5 1 in sn1 middle] \
-        [list n 4 0.5 2 vbn vssa sn2] \
         [list n 3 0.5 1 middle sn2 out] \
         [list n 1.5 0.15 1 $clearn vssa out] \
         [list n 0.84 0.15 1 $tap vssa vssa] \
-        [list n 1 0.15 1 $tap vssa vssa]]
+        [list n 1 0.15 1 $tap vssa vssa] \
+        [list n 4 0.5 2 vbn vssa sn2]]
     set tap [expr {$load ? "out" : "vdda"}]
     set pfets [list \
         [list plvt 0.42 8 1 vbp vdda sp1] \
         [list plvt 0.5 0.35 1 in sp1 middle] \
-        [list plvt 4 1 6 vbp vdda sp2] \
-        [list plvt 4 0.35 1 middle sp2 out] \
         [list p 2 0.15 1 $clearb vdda middle] \
-        [list p 2 0.15 1 $tap vdda vdda]]
-    set caps [list [list $cmid middle vssa 800] [list 1.5 out vssa 2400]]
-    if {$cmid > 3} { lset caps 1 3 2800 }
+        [list plvt 4 0.35 1 middle sp2 out] \
+        [list p 2 0.15 1 $tap vdda vdda] \
+        [list plvt 4 1 6 vbp vdda sp2]]
+    if {$caps eq ""} { set caps [list [list $cmid middle vssa {left middle_n}] [list 1.5 out vssa {right out_n}]] }
     if {$dummy} {
         set nfets [lmap d $nfets { list {*}[lrange $d 0 3] vssa vssa vssa }]
         set pfets [lmap d $pfets { list {*}[lrange $d 0 3] vdda vdda vdda }]
         set caps [lmap c $caps { lreplace $c 1 1 vssa }]
     }
-    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $unit_global $caps $width 700 $reach {{4.1}}
+    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $unit_global $caps $width 400 $reach {{4.1}} {in middle out}
 }
 
 # BIAS, CLAMPS AND CLEAR DRIVERS
@@ -444,17 +499,22 @@ proc draw_array {} {
     set width [dict get $probe width]
     if {$width % 2} { incr width }
     set half [expr {$width / 2}]
-    set pin_in [expr {$half - $offset}]
-    set pin_out [expr {$half + $offset}]
+    set spans [dict get $probe spans]
+    lassign [dict get $spans in_p] x1 x2
+    set pin_in [expr {($x1 + $x2) / 2}]
+    lassign [dict get $spans out_p] x1 x2
+    set pin_out [expr {($x1 + $x2) / 2}]
+    set shift [expr {$pin_in + $pin_out - $half}]
     set reach [list in_p $pin_in out_p $pin_out]
     set unit [unit da_unit 2.8 0 main $width $reach]
-    unit da_unit_load 2.8 1 main $width $reach
-    unit da_unit_replica 4.1 1 replica $width $reach
-    unit da_unit_dummy 2.8 0 dummy $width
+    set caps [dict get $unit caps]
+    unit da_unit_load 2.8 1 main $width $reach [list [list 2.8 middle vssa [lindex $caps 0]] [list 1.5 out vssa [lindex $caps 1]]]
+    unit da_unit_replica 4.1 1 replica $width $reach [list [list 4.1 middle vssa {left middle_n}] [list 1.5 out vssa [lindex $caps 1]]]
+    unit da_unit_dummy 2.8 0 dummy $width {} [list [list 2.8 middle vssa [lindex $caps 0]] [list 1.5 out vssa [lindex $caps 1]]]
     set height [dict get $unit height]
     set ty [dict get $unit tracks]
     set track_a [expr {$height + 150}]
-    set track_b [expr {$track_a + 140}]
+    set track_b [expr {$track_a + 280}]
     set row1 [expr {$track_b + 150}]
     set top [expr {$row1 + $height}]
 
@@ -467,11 +527,11 @@ proc draw_array {} {
         set p1 [expr {$p0 + 1}]
         if {$s == 0 || $s == $slots - 1} {
             place da_unit_dummy [expr {$s * $width}] 0
-            place da_unit_dummy [expr {($s + 1) * $width + $half}] $top 180
+            place da_unit_dummy [expr {($s + 1) * $width + $shift}] $top 180
             continue
         }
         place [unit_cell [lindex $order $p0]] [expr {$s * $width}] 0
-        place [unit_cell [lindex $order $p1]] [expr {($s + 1) * $width + $half}] $top 180
+        place [unit_cell [lindex $order $p1]] [expr {($s + 1) * $width + $shift}] $top 180
     }
 
     # LINKS
@@ -483,7 +543,7 @@ proc draw_array {} {
             lappend pins [list $p in [expr {$x0 + $pin_in}] [dict get $ty in_p] $track_b]
             lappend pins [list $p out [expr {$x0 + $pin_out}] [dict get $ty out_p] $track_a]
         } else {
-            set x0 [expr {$s * $width + $half}]
+            set x0 [expr {$s * $width + $shift}]
             lappend pins [list $p in [expr {$x0 + $width - $pin_in}] [expr {$top - [dict get $ty in_p]}] $track_a]
             lappend pins [list $p out [expr {$x0 + $width - $pin_out}] [expr {$top - [dict get $ty out_p]}] $track_b]
         }
@@ -504,7 +564,7 @@ proc draw_array {} {
         lassign [lindex $points 0] x track
         if {[llength $points] == 2} {
             set x2 [lindex $points 1 0]
-        } elseif {$net in {line_in replica_in}} {
+        } elseif {$net in {line_in replica_in line_end}} {
             set x2 [expr {$x - $half / 2 + 150}]
         } else {
             set x2 [expr {$x + $half / 2 - 150}]
@@ -529,7 +589,7 @@ proc draw_array {} {
         set track [expr {$net in {vssa_t vdda_t} ? $net : "${net}_p"}]
         dict lappend reach $track [expr {$x - $bias_x}]
     }
-    set replica_x [expr {([llength $order] / 2 - 1) * $width + $width - 600}]
+    set replica_x [expr {([llength $order] / 2 - 1) * $width + 200}]
     dict lappend reach replica_in_p [expr {$replica_x - $bias_x}]
     set bias [bias_block da_bias $reach]
     load delay_array

@@ -150,7 +150,7 @@ proc line_benches::array_inl {} {
         lappend out "vlevel$bit level$bit 0 [step_down {{vdd}} [expr {15.0 + 20.0 * $bit}]]"
         lappend out "sforce$bit level$bit xsampler.state$bit force 0 force_switch"
     }
-    lappend out "" [pair] "" ".tran 20p 370n" "" "* LAUNCH TO MUX OUTPUT"
+    lappend out "" [pair] "" ".option klu" ".tran 20p 370n" "" "* LAUNCH TO MUX OUTPUT"
     for {set code 0} {$code < $codes} {incr code} {
         set td [format %.3fn [expr {29.5 + 20.0 * $code}]]
         lappend out ".meas tran dtc_d$code trig v(line_in) val='vdd/2' rise=1 td=$td targ v(xsampler.mux_out) val='vdd/2' rise=1 td=$td"
