@@ -53,6 +53,7 @@ xload_rep replica_out 0 0 vdda vdda load_rep sky130_fd_sc_hd__inv_1
 
 * Trapezoidal integration leaves supply currents ringing once the step grows, so gear is used.
 .option method=gear
+.option klu
 .tran 1n {t_final} 0 20n
 
 * SETTLING

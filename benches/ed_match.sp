@@ -3,8 +3,8 @@ excess_delay f-minus-r delay over fine codes and widths, both chain assignments
 * CORNER
 * sc scales a typical delay to the corner; tc is the coarse part at the corner's coarse code, the
 * one the search settles on for the loop's delay there (5 at typical, 1 at slow_cold, 11 at fast_hot).
-.param sc={vdd > 1.9 ? 0.65 : (vdd < 1.7 ? 1.85 : 1)}
-.param lsb={vdd > 1.9 ? 212p : (vdd < 1.7 ? 350p : 250p)}
+.param sc={vdd > 1.9 ? 0.8 : (vdd < 1.7 ? 1.85 : 1)}
+.param lsb={vdd > 1.9 ? 212p : (vdd < 1.7 ? 350p : 260p)}
 .param tc={vdd > 1.9 ? 14.3n : (vdd < 1.7 ? 3.7n : 10n)}
 
 * SUPPLIES
@@ -25,30 +25,30 @@ xbias vdda 0 0 vdda vdda ib bias
 .param w5={12*lsb} t6={t5 + tc + (7.7n + 0.000n)*sc + 2*w5}
 .param w6={17*lsb} t7={t6 + tc + (7.7n + 0.000n)*sc + 2*w6}
 .param w7={17*lsb} t8={t7 + tc + (7.7n + 0.000n)*sc + 2*w7}
-.param w8={0*lsb} t9={t8 + tc + (7.7n + 5.715n)*sc + 2*w8}
-.param w9={0*lsb} t10={t9 + tc + (7.7n + 5.715n)*sc + 2*w9}
-.param w10={6*lsb} t11={t10 + tc + (7.7n + 5.715n)*sc + 2*w10}
-.param w11={6*lsb} t12={t11 + tc + (7.7n + 5.715n)*sc + 2*w11}
-.param w12={12*lsb} t13={t12 + tc + (7.7n + 5.715n)*sc + 2*w12}
-.param w13={12*lsb} t14={t13 + tc + (7.7n + 5.715n)*sc + 2*w13}
-.param w14={17*lsb} t15={t14 + tc + (7.7n + 5.715n)*sc + 2*w14}
-.param w15={17*lsb} t16={t15 + tc + (7.7n + 5.715n)*sc + 2*w15}
-.param w16={0*lsb} t17={t16 + tc + (7.7n + 5.760n)*sc + 2*w16}
-.param w17={0*lsb} t18={t17 + tc + (7.7n + 5.760n)*sc + 2*w17}
-.param w18={6*lsb} t19={t18 + tc + (7.7n + 5.760n)*sc + 2*w18}
-.param w19={6*lsb} t20={t19 + tc + (7.7n + 5.760n)*sc + 2*w19}
-.param w20={12*lsb} t21={t20 + tc + (7.7n + 5.760n)*sc + 2*w20}
-.param w21={12*lsb} t22={t21 + tc + (7.7n + 5.760n)*sc + 2*w21}
-.param w22={17*lsb} t23={t22 + tc + (7.7n + 5.760n)*sc + 2*w22}
-.param w23={17*lsb} t24={t23 + tc + (7.7n + 5.760n)*sc + 2*w23}
-.param w24={0*lsb} t25={t24 + tc + (7.7n + 11.475n)*sc + 2*w24}
-.param w25={0*lsb} t26={t25 + tc + (7.7n + 11.475n)*sc + 2*w25}
-.param w26={6*lsb} t27={t26 + tc + (7.7n + 11.475n)*sc + 2*w26}
-.param w27={6*lsb} t28={t27 + tc + (7.7n + 11.475n)*sc + 2*w27}
-.param w28={12*lsb} t29={t28 + tc + (7.7n + 11.475n)*sc + 2*w28}
-.param w29={12*lsb} t30={t29 + tc + (7.7n + 11.475n)*sc + 2*w29}
-.param w30={17*lsb} t31={t30 + tc + (7.7n + 11.475n)*sc + 2*w30}
-.param w31={17*lsb} t32={t31 + tc + (7.7n + 11.475n)*sc + 2*w31}
+.param w8={0*lsb} t9={t8 + tc + (7.7n + 6.9n)*sc + 2*w8}
+.param w9={0*lsb} t10={t9 + tc + (7.7n + 6.9n)*sc + 2*w9}
+.param w10={6*lsb} t11={t10 + tc + (7.7n + 6.9n)*sc + 2*w10}
+.param w11={6*lsb} t12={t11 + tc + (7.7n + 6.9n)*sc + 2*w11}
+.param w12={12*lsb} t13={t12 + tc + (7.7n + 6.9n)*sc + 2*w12}
+.param w13={12*lsb} t14={t13 + tc + (7.7n + 6.9n)*sc + 2*w13}
+.param w14={17*lsb} t15={t14 + tc + (7.7n + 6.9n)*sc + 2*w14}
+.param w15={17*lsb} t16={t15 + tc + (7.7n + 6.9n)*sc + 2*w15}
+.param w16={0*lsb} t17={t16 + tc + (7.7n + 6.95n)*sc + 2*w16}
+.param w17={0*lsb} t18={t17 + tc + (7.7n + 6.95n)*sc + 2*w17}
+.param w18={6*lsb} t19={t18 + tc + (7.7n + 6.95n)*sc + 2*w18}
+.param w19={6*lsb} t20={t19 + tc + (7.7n + 6.95n)*sc + 2*w19}
+.param w20={12*lsb} t21={t20 + tc + (7.7n + 6.95n)*sc + 2*w20}
+.param w21={12*lsb} t22={t21 + tc + (7.7n + 6.95n)*sc + 2*w21}
+.param w22={17*lsb} t23={t22 + tc + (7.7n + 6.95n)*sc + 2*w22}
+.param w23={17*lsb} t24={t23 + tc + (7.7n + 6.95n)*sc + 2*w23}
+.param w24={0*lsb} t25={t24 + tc + (7.7n + 13.8n)*sc + 2*w24}
+.param w25={0*lsb} t26={t25 + tc + (7.7n + 13.8n)*sc + 2*w25}
+.param w26={6*lsb} t27={t26 + tc + (7.7n + 13.8n)*sc + 2*w26}
+.param w27={6*lsb} t28={t27 + tc + (7.7n + 13.8n)*sc + 2*w27}
+.param w28={12*lsb} t29={t28 + tc + (7.7n + 13.8n)*sc + 2*w28}
+.param w29={12*lsb} t30={t29 + tc + (7.7n + 13.8n)*sc + 2*w29}
+.param w30={17*lsb} t31={t30 + tc + (7.7n + 13.8n)*sc + 2*w30}
+.param w31={17*lsb} t32={t31 + tc + (7.7n + 13.8n)*sc + 2*w31}
 
 * g7
 vg7 g7_s 0 pwl(0 0 {t16} 0 {t16+100p} {vdd})
@@ -182,6 +182,7 @@ cw_f f_out 0 10f
 
 * Trapezoidal integration stopped on a time step too small at the first code change.
 .option method=gear
+.option klu
 .tran 20p {t32}
 .csparam vdd_c={vdd}
 .csparam passes=32

@@ -1,19 +1,24 @@
 excess_delay width jitter, estimated from .noise
 
 * This is an estimate from small-signal .noise, because transient devices are
-* silent in ngspice. One ramp stage is held where it crosses: its source
-* current noise is integrated over each ramp of the path, and the noise of its
-* inverter at the trip point is divided by the ramp slope. The path is coarse 5
-* and fine 64, two ramps of about 11 ns in all at typical. The bias is made noiseless here, so the
-* noise of the two vbn nets is not included. r and f are uncorrelated, so the
-* width jitter is sqrt(2) times one path.
+* silent in ngspice. Each ramp's source current noise is integrated over the ramp, and the noise
+* of its inverter at the trip point is referred to its input and divided by the ramp's mean slope.
+* The path is the loop's coarse code at the corner (5, 1 and 11 at typical, slow_cold and
+* fast_hot) and fine 64, with ramp times taken from ed_range. The bias is made noiseless here, so
+* the noise of the two vbn nets is not included. r and f are uncorrelated, so the width jitter is
+* sqrt(2) times one path.
 
 .option sparse
 
-* CORNER UNIT DELAY
-.param delta_ps={vdd > 1.9 ? 152.5 : (vdd < 1.7 ? 417.5 : 250)}
+* CORNER
+* The LSB is the line's unit delay as dtc_tdc measures it.
+.param delta_ps={vdd > 1.9 ? 212 : (vdd < 1.7 ? 350 : 260)}
+.param tcoarse={vdd > 1.9 ? 11.9n : (vdd < 1.7 ? 3.5n : 8.4n)}
+.param tfine={vdd > 1.9 ? 3.0n : (vdd < 1.7 ? 5.6n : 4.0n)}
 .csparam vdd_c={vdd}
 .csparam delta_c={delta_ps}
+.csparam tcoarse_c={tcoarse}
+.csparam tfine_c={tfine}
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
@@ -41,7 +46,7 @@ vrb rb 0 dc {vdd/2} ac 1
 
 .control
 let half = const.vdd_c/2
-dc vrb 0.4 1.4 0.5m
+dc vrb 0.4 1.4 2m
 meas dc v_trip when v(qb)=$&half
 alter vrb dc = $&v_trip
 alter vra dc = $&v_trip
@@ -58,11 +63,12 @@ let n = length(f)
 let fl = f[0,n-2]
 let fh = f[1,n-1]
 let pi = 3.14159265
-* ramp times at coarse 5 and fine 64, typical; the fine ramp runs at twice the current
-compose tramp values 7.8e-9 3.2e-9
+* the fine ramp runs on two sources, which halves its relative variance
+compose tramp values 1 1
+let tramp[0] = const.tcoarse_c
+let tramp[1] = const.tfine_c
 compose share values 1 0.5
 let var_ramp = 0
-let var_inv_unit = 0
 let k = 0
 while k < 2
   let tr = tramp[k]
@@ -71,18 +77,17 @@ while k < 2
   let gl = g[0,n-2]
   let gh = g[1,n-1]
   let var_ramp = var_ramp + share[k]*mean((gl+gh)/2*(fh-fl))*(n-1)/(op1.i_ramp*op1.i_ramp)
-  let var_inv_unit = var_inv_unit + tr*tr
   let k = k + 1
 end
 
-* inverter noise at its trip point, referred to its input and divided by the ramp slope
+* inverter noise at its trip point, referred to its input and divided by each ramp's mean slope
 noise v(qb) vrb dec 40 1k 20G
 setplot noise3
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise4
 let v_in = onoise_total/noise3.gain
 let dv = const.vdd_c - op1.v_trip
-let var_inv = noise1.var_inv_unit*v_in*v_in/(dv*dv)
+let var_inv = (const.tcoarse_c^2 + const.tfine_c^2)*v_in*v_in/(dv*dv)
 
 let path_ps = sqrt(noise1.var_ramp + var_inv)*1e12
 let ramp_ps = sqrt(noise1.var_ramp)*1e12
@@ -90,7 +95,9 @@ let inv_ps = sqrt(var_inv)*1e12
 let width_jitter_ps = sqrt(2)*path_ps
 let width_jitter_lsb = width_jitter_ps/const.delta_c
 let i_ramp_ua = op1.i_ramp*1e6
+let v_trip = op1.v_trip
 echo "i_ramp_ua = $&i_ramp_ua"
+echo "v_trip = $&v_trip"
 echo "ramp_path_ps = $&ramp_ps"
 echo "inverter_path_ps = $&inv_ps"
 echo "width_jitter_ps = $&width_jitter_ps"

@@ -104,6 +104,7 @@ cw_ib_ed ib_ed 0 30f
 
 * Whole clock periods from the fourth edge on. Nothing on vdda toggles in power-down, so the
 * average differs from the operating point only by the clock's coupling into the gated first stage.
+.option klu
 .tran 0.2n {5n + 8*tperiod}
 .meas tran i_bias avg i(vdda_bias) from={5n + 3*tperiod} to={5n + 8*tperiod}
 .meas tran i_vtc avg i(vdda_vtc) from={5n + 3*tperiod} to={5n + 8*tperiod}

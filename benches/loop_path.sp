@@ -71,6 +71,7 @@ cw_ib_ramp ib_ramp 0 20f
 cw_ib_line ib_line 0 30f
 cw_ib_ed ib_ed 0 30f
 
+.option klu
 .tran 20p 85n
 
 * PASSES TWO AND THREE
