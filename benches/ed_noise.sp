@@ -14,7 +14,7 @@ excess_delay width jitter, estimated from .noise
 * The LSB is the line's unit delay as dtc_tdc measures it.
 .param delta_ps={vdd > 1.9 ? 212 : (vdd < 1.7 ? 350 : 260)}
 .param tcoarse={vdd > 1.9 ? 11.9n : (vdd < 1.7 ? 3.5n : 8.4n)}
-.param tfine={vdd > 1.9 ? 3.0n : (vdd < 1.7 ? 5.6n : 4.0n)}
+.param tfine={vdd > 1.9 ? 2.1n : (vdd < 1.7 ? 5.5n : 3.2n)}
 .csparam vdd_c={vdd}
 .csparam delta_c={delta_ps}
 .csparam tcoarse_c={tcoarse}

@@ -28,7 +28,7 @@ rf2 f2_s f2_in 500
 rclr2 clear2_s clear2 500
 
 * WIDE PULSE AT THE SHORTEST CODE
-* Two passes of 5.6 ns, 16 LSB at slow_cold, against an excess delay near 2 ns there, so r leaves
+* Two passes of 5.6 ns, 16 LSB at slow_cold, against an excess delay near 1.2 ns there, so r leaves
 * the block before f enters it. The second pass runs on the swapped chains. clear has the sampler's
 * pulse between the two phases and rises 0.3 ns before the inputs fall.
 vr3 r3_s 0 pwl(0 0 2n 0 2.1n {vdd} 8.9n {vdd} 9n 0 42n 0 42.1n {vdd} 48.9n {vdd} 49n 0)

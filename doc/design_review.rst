@@ -186,10 +186,10 @@ README.
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
      - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
-       widths 0 to 17 LSB, each on both chain assignments): swap built. The first run of the swapped
-       chains read 16.1 ps at typical and 24.1 ps at slow_cold; after the fixes in
-       the failure notes the first ten passes at typical read 1.67 ps, with 1.1 ps between the
-       assignments. The full run at every corner is still to be made.
+       widths 0 to 17 LSB, each on both chain assignments): unmet. The swap is built and f minus r
+       is within 0.1 ps at width 0, but it grows with the width once the width is 6 LSB or more, most
+       at fine 255. A run of fine 255 alone read 33.9 ps at typical. The full sweep at typical is
+       ED_MATCH_TYP. Not run at slow_cold and fast_hot.
    * - F7
      - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
        branches, so coupling through the bias cell was never simulated.
@@ -211,10 +211,9 @@ README.
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: -2.2 ns at slow_cold on the first
-       circuit's excess delay, not rerun yet. The two-ramp chains bring ed_min to 1.22 ns at
-       slow_cold and 0.59 ns at fast_hot (bench ed_range), which leaves about 2.5 ns at slow_cold
-       if the f path stays at 16.3 ns; ed_max is 22.7 ns at fast_hot.
+     - Row ed_headroom (bench loop_path) at every corner: LOOP_SLOW. ed_min is 0.75 and 1.22 ns
+       at typical and slow_cold (bench ed_range, /tmp/excess-runs/f2_ed_range_typical and
+       f2_ed_range_slow_cold) and 0.58 ns at fast_hot (f2_ed_range_fast_hot), where ed_max is 25.4 ns.
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.
@@ -247,6 +246,10 @@ README.
      - serious
      - Chains start on an edge and latch their code and an r/f tag at entry; the swap toggles on
        the sampler's clear.
-     - Built: each chain starts on an edge pulse and latches its code and tag as it starts, and the
-       swap flips on clear only once both inputs are low. loop_path prints r_high_ns, the time the
-       excess delay's r input stays high at u = 16; the margin itself is not printed yet.
+     - Built, and shown without the margin. Bench ed_range sends two 5.6 ns pulses (16 LSB at
+       slow_cold) at the shortest code, the second on the swapped chains, with the sampler's clear.
+       r leaves the excess delay 4.38 and 4.31 ns before f enters it at slow_cold, and the outputs
+       are 5.574 and 5.579 ns wide for 5.600 ns in, with r_out first (typical 5.599 and 5.600 ns,
+       fast_hot 5.590 and 5.606 ns). The delay at u = 16 less the widest pulse and the clear is therefore not needed
+       for a correct capture. loop_path gives it as about -3.5 ns at slow_cold on the nfet-trip
+       variant (20 ns less fpath_ns 16.4 ns less r_high_ns 7.2 ns).

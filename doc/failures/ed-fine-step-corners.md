@@ -34,3 +34,14 @@ A bias net shared with the other chain is not the path, since the chains' own lo
 We returned to the inverter at mid-supply and kept only the new MIM sizes, because the width dependence must be found first and the runs for the rows had to be made on one circuit. The unit delay over the fine step is again off by the first cut's spread over corners. The nfet trip with its load on ib_ed (pfet_01v8_lvt w=16 l=0.5 with a pfet switch on gon, nfet w=2 l=0.15) is the measured way to make the step follow the unit delay. It needs a fine ramp with more headroom below its trip point (less degeneration drop, or a cascoded source), and the cause of the width dependence, before it can be used.
 
 The same deck showed that code 128 sat at only 0.44 to 0.46 of code 255, so the MSB step was 23 to 33 fine steps negative and the fine section was not monotonic. This was already so in the first cut, whose ed_range measured only codes 0 and 255. With b7 raised by a quarter, ed_range (/tmp/excess-runs/r4) read the MSB step at +8.7 to +13.2 steps, the lower seven loads now short. They were raised once more from that run, which brought it to -1.6 steps at slow_cold (/tmp/excess-runs/f_ed_range_slow_cold). ed_range now prints msb_step_lsb with the fine step and the unit delay over the fine step.
+
+On the circuit as committed (inverter at mid-supply, new MIM sizes), ed_range reads:
+
+| Corner | Fine step (ps) | Unit delay over fine step | MSB step (fine steps) | ed_min (ns) | ed_max (ns) | Run |
+|---|---|---|---|---|---|---|
+| typical | 47.9 | 5.42 | +0.30 | 0.75 | 37.3 | /tmp/excess-runs/f2_ed_range_typical |
+| slow_cold | 84.3 | 4.15 | -1.44 | 1.22 | 64.0 | /tmp/excess-runs/f2_ed_range_slow_cold |
+| fast_hot | 32.1 | 6.61 | +1.95 | 0.58 | 25.4 | /tmp/excess-runs/f2_ed_range_fast_hot |
+
+The ratio is centred on 5 but spreads 4.15 to 6.61, against 5.0 within about 10%.
+
