@@ -186,10 +186,10 @@ README.
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
      - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
-       widths 0 to 17 LSB, each on both chain assignments): unmet. The swap is built and f minus r
-       is within 0.1 ps at width 0, but it grows with the width once the width is 6 LSB or more, most
-       at fine 255. A run of fine 255 alone read 33.9 ps at typical. The full sweep at typical is
-       ED_MATCH_TYP. Not run at slow_cold and fast_hot.
+       widths 0 to 17 LSB, each on both chain assignments): unmet, 37.1 ps at typical
+       (/tmp/excess-runs/f2_ed_match_typical). The swap is built. At fine 0, 127 and 128 every case
+       lies within -2.6 to +0.6 ps, but at fine 255 f minus r grows to +3 to +42 ps once the width is
+       6 LSB or more (failure note "f minus r grows with the width at fine 255"). Not run at slow_cold and fast_hot.
    * - F7
      - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
        branches, so coupling through the bias cell was never simulated.
@@ -211,7 +211,9 @@ README.
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: LOOP_SLOW. ed_min is 0.75 and 1.22 ns
+     - Row ed_headroom (bench loop_path) at every corner: met at slow_cold, 2.30 ns
+       (/tmp/excess-runs/f2_loop_path_slow_cold, f path 16.4 ns). Typical and fast_hot were not run
+       on this circuit. ed_min is 0.75 and 1.22 ns
        at typical and slow_cold (bench ed_range, /tmp/excess-runs/f2_ed_range_typical and
        f2_ed_range_slow_cold) and 0.58 ns at fast_hot (f2_ed_range_fast_hot), where ed_max is 25.4 ns.
    * - F10
@@ -251,5 +253,5 @@ README.
        r leaves the excess delay 4.38 and 4.31 ns before f enters it at slow_cold, and the outputs
        are 5.574 and 5.579 ns wide for 5.600 ns in, with r_out first (typical 5.599 and 5.600 ns,
        fast_hot 5.590 and 5.606 ns). The delay at u = 16 less the widest pulse and the clear is therefore not needed
-       for a correct capture. loop_path gives it as about -3.5 ns at slow_cold on the nfet-trip
-       variant (20 ns less fpath_ns 16.4 ns less r_high_ns 7.2 ns).
+       for a correct capture. From loop_path at slow_cold (/tmp/excess-runs/f2_loop_path_slow_cold)
+       that margin would be -3.5 ns (20 ns less fpath_ns 16.4 ns less r_high_ns 7.2 ns).
