@@ -46,7 +46,7 @@ vrb rb 0 dc {vdd/2} ac 1
 
 .control
 let half = const.vdd_c/2
-dc vrb 0.4 1.4 2m
+dc vrb 0.4 1.4 0.5m
 meas dc v_trip when v(qb)=$&half
 alter vrb dc = $&v_trip
 alter vra dc = $&v_trip
