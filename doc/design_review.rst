@@ -95,8 +95,8 @@ README.
    * - m3
      - The code could be captured while it changes; latency against gains was not stated.
      - minor
-     - One change edge, capture by the loop's r edge, Gray fine bits, recurrence in
-       doc/loop_tracking.md.
+     - Code driven on a toggle of done and latched by each excess-delay chain at its own entry
+       edge, Gray fine bits, recurrence in doc/loop_tracking.md (tools/recurrence.tcl).
      - tests/rtl plant at three corner scalings; wakeup at every corner.
    * - m4
      - A binary fine section puts a 20 ps step at a carry.
@@ -124,8 +124,8 @@ README.
        gives 50 ps, so the loop slips and valid drops. No DC bench shows it.
      - serious
      - Proposed: feed-forward of the code into the fine setting (five fine steps an LSB).
-     - Still open: listed in signoff/pending until the model carries the phase loop and a 1 MHz
-       tone.
+     - Feed-forward built, see F5; the 1 MHz tone holds in the behavioural plant and waits for the
+       model.
    * - C2
      - A search judged against the nearest clock edge can lock to two periods at slow_cold.
      - serious
@@ -137,7 +137,7 @@ README.
      - From an unknown starting level, 7 fine bits cannot hold the input swing plus a coarse step.
      - serious
      - Proposed: 8 fine bits, or the feed-forward of C1 with the coarse chosen for u = 0.
-     - Still open: listed in signoff/pending; the DC wake-up runs do not show it.
+     - 8 fine bits and the feed-forward built, see F5 and G1.
    * - C4
      - A running clock in power-down can toggle enough capacitance on vdda to pass 2 uA, and the
        bench need not run the clock.
@@ -165,20 +165,27 @@ README.
      - The line and sampler draw 431 uA against 100 uA, so active power is 1.22 mW.
      - serious
      - Smaller input and clear devices, MIM-dominated nodes, lighter clear drivers.
-     - Row active_power (bench wakeup) at typical, line and sampler current from dtc_tdc: unmet, 488 uA for the line and
-       sampler at typical; the whole-circuit figure is in the README.
+     - Row active_power (bench wakeup) at typical, line and sampler current from dtc_tdc: unmet,
+       1.42 mW for the whole circuit and 488 uA for the line and sampler in the CI run of dc93c28.
    * - F4
      - Power-down current is 4.05 uA at fast_hot: floating bias nets self-bias their starvers and
        minimum-length logic on vdda leaks.
      - serious
      - Every local bias net clamped by pd_a, logic on vdda with high-Vt pfets and long nfets.
-     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: unmet, 2.16 uA at fast_hot against 4.05 uA before.
+     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: unmet,
+       2.57 uA in the CI run of dc93c28 (2.16 uA before the excess delay's second latch bank and
+       swap logic, 4.05 uA in the first circuit).
    * - F5
      - A -6 dBFS tone above about 400 kHz outruns the fine tracking, and 7 fine bits cannot hold
        the input swing plus the search's spread.
      - serious
      - Feed-forward of the code into the fine setting, 8 fine bits, recurrence redone.
-     - Not built yet: listed in signoff/pending as tracking_slew and fine_range.
+     - Built in rtl/alnar_ctrl.sv (feed-forward of five fine steps an LSB plus one repeat of the
+       code's last change, 8 fine bits). The behavioural plant (make test) holds a -6 dBFS tone at
+       1 MHz and 200 kHz with no slipped cycle at three corner scalings, peak arrival 1.1, 2.1 and
+       0.4 ns at 1 MHz. Open: the unit delay over the fine step is 5.42, 4.15 and 6.61 on
+       transistors (bench ed_range), listed as fine_step; not yet run with a tone on transistors
+       or in the model (tracking_slew).
    * - F6
      - The excess delay's f-minus-r error spreads 11.5 ps over the codes with no mismatch, from
        coupling between its chains.
@@ -186,10 +193,10 @@ README.
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
      - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
-       widths 0 to 17 LSB, each on both chain assignments): unmet, 37.1 ps at typical
-       (/tmp/excess-runs/f2_ed_match_typical). The swap is built. At fine 0, 127 and 128 every case
+       widths 0 to 17 LSB, each on both chain assignments): unmet, 37.1, 32.7 and 6.7 ps at
+       typical, slow_cold and fast_hot in the CI run of dc93c28. The swap is built. At fine 0, 127 and 128 every case
        lies within -2.6 to +0.6 ps, but at fine 255 f minus r grows to +3 to +42 ps once the width is
-       6 LSB or more (failure note "f minus r grows with the width at fine 255"). Not run at slow_cold and fast_hot.
+       6 LSB or more (doc/failures/ed-match-fine-255.md).
    * - F7
      - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
        branches, so coupling through the bias cell was never simulated.
@@ -204,32 +211,38 @@ README.
      - serious
      - Whole-circuit rows first in the locked file, a shorter powerdown bench, fewer devices in the
        loop.
-     - CI wall time in the README: the whole circuit still has more than the 1,000
-       MOSFETs planned.
+     - CI wall time in the README. KLU cut the whole-circuit runs by about 1.7 times, so all six
+       finish inside their 60-minute limit (47 minutes at most in the CI run of dc93c28). The
+       whole circuit still has more than the 1,000 MOSFETs planned (about 1,300 with the new
+       excess delay).
    * - F9
      - At slow_cold the f path outside the excess delay leaves no room for the shortest excess
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: met at slow_cold, 2.30 ns
-       (/tmp/excess-runs/f2_loop_path_slow_cold, f path 16.4 ns). Typical and fast_hot were not run
-       on this circuit. ed_min is 0.75 and 1.22 ns
-       at typical and slow_cold (bench ed_range, /tmp/excess-runs/f2_ed_range_typical and
-       f2_ed_range_slow_cold) and 0.58 ns at fast_hot (f2_ed_range_fast_hot), where ed_max is 25.4 ns.
+     - Row ed_headroom (bench loop_path) at every corner: met, 9.01, 2.30 and 12.33 ns at typical,
+       slow_cold and fast_hot in the CI run of dc93c28 (f path 10.2, 16.4 and 7.1 ns). ed_min is
+       0.75, 1.22 and 0.58 ns and ed_max 37.3, 64.0 and 25.4 ns (bench ed_range).
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.
      - serious
      - The trial pulse takes the closed loop's f path; the recurrence checked against the
        transistors.
-     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: measured from this
-       round on.
+     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: unmet, 1.54 ns
+       at typical in the CI run of dc93c28; at slow_cold and fast_hot valid drops again after close,
+       with the arrival drifting by about 0.4 ns a cycle (doc/failures/loop-lock-after-close.md).
+       The trial still leaves the sampler on its early-f path.
    * - G1
      - The feed-forward starts 5u fine steps off after every search unless the integral is loaded
        with the searched code plus the feed-forward of the first returned code.
      - serious
      - Feed-forward zero during acquisition; the integral loaded at close and at every restart.
-     - Not built yet (comes with the feed-forward, listed as tracking_slew).
+     - Built: the feed-forward is zero during acquisition, the first toggle after close keeps
+       the searched code and the second loads the integral with it plus the feed-forward of the
+       first returned code. Plant wakes at 1, 8 and 15 LSB find the code on the first search at
+       three corner scalings, and a restart after an over-range hold recovers (make test). On
+       transistors the wake at 8 LSB holds at typical; see F10 for slow_cold and fast_hot.
    * - G2
      - Starver gates sized for matching cannot settle on a 5 uA branch within the bias wait.
      - serious
@@ -241,7 +254,12 @@ README.
      - serious
      - Inputs sampled and code driven on a strobe retimed from done; lock lost on two missing done
        toggles; step runs at slow_cold.
-     - Not built yet (comes with the feed-forward, listed as tracking_slew).
+     - Built: tracking runs on two register banks, one on each edge of done, which sample therm,
+       lead and lag and drive the code; the monitor restarts on a net shortfall of two passes.
+       The code settles 1.17, 1.81 and 0.85 ns before r enters the excess delay (measured sampler
+       edges, doc/loop_tracking.md), so fast_hot misses the 1 ns margin (code_margin_fast_hot).
+       A 1 to 15 LSB step holds in the plant at typical and fast_hot but slips at slow_cold, where
+       steps up to 11 LSB hold (step_slow_cold).
    * - G4
      - At slow_cold full scale the excess delay empties inside a pulse, so a capture or swap
        "while empty" can split a pulse.
@@ -253,5 +271,5 @@ README.
        r leaves the excess delay 4.38 and 4.31 ns before f enters it at slow_cold, and the outputs
        are 5.574 and 5.579 ns wide for 5.600 ns in, with r_out first (typical 5.599 and 5.600 ns,
        fast_hot 5.590 and 5.606 ns). The delay at u = 16 less the widest pulse and the clear is therefore not needed
-       for a correct capture. From loop_path at slow_cold (/tmp/excess-runs/f2_loop_path_slow_cold)
-       that margin would be -3.5 ns (20 ns less fpath_ns 16.4 ns less r_high_ns 7.2 ns).
+       for a correct capture. From loop_path at slow_cold that margin would be -3.5 ns (20 ns less
+       fpath_ns 16.4 ns less r_high_ns 7.2 ns).

@@ -23,40 +23,58 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit c6c22b4 (2026-12-20, 8 cores, 118 minutes), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads, nothing drawn or extracted yet). In that run the wake-up runs at typical and slow_cold and the agreement runs of groups 2 and 3 were stopped by their 100-minute limit before they printed a figure, so those cells say "stopped"; the whole-circuit runs now cost more than the first circuit's (see Commands). Every block bench takes its current from the bias cell, whose branches give 5.09, 3.35 and 7.30 uA at typical, slow_cold and fast_hot. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit dc93c28 (2026-12-21, 8 cores, 8 workers), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| wakeup, pd release to valid | at most 2 us | stopped | stopped | 1.72 us | wakeup (whole circuit, mid-scale DC) |
-| wakeup_code, code at valid against settled | at most 1 LSB | stopped | stopped | 0.00 LSB | wakeup |
-| conversion, settled code against nominal | at most 2 LSB | stopped | stopped | 2.06 LSB | wakeup |
-| settled mean code, 8 LSB input | 8 | stopped | stopped | 5.94 | wakeup |
-| f_wander, largest f arrival after valid | at most 0.5 ns | stopped | stopped | 3.23 ns | wakeup |
-| active_power, vdda while converting | at most 1 mW | stopped | | | wakeup |
-| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | 0.60, stopped, stopped LSB by group | | | agreement, dc_group 1 to 3 |
-| mean codes of the nine levels | 1, 2.75 ... 15 LSB | 0.5, 2.3, 3.9 (group 1); groups 2 and 3 stopped | | | agreement |
-| pd_current, vdda in power-down, clock running | at most 2 uA | | | 2.16 uA | powerdown (whole circuit) |
-| bias_startup, every local bias net within 2% | at most 500 ns | 315 ns | 416 ns | 296 ns | bias_startup |
-| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl |
+| wakeup, pd release to valid | at most 2 us | 1.78 us | valid drops again | valid drops again | wakeup (whole circuit, mid-scale DC) |
+| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB | not measured | not measured | wakeup |
+| conversion, settled code against nominal | at most 2 LSB | 0.25 LSB | not measured | not measured | wakeup |
+| settled mean code, 8 LSB input | 8 | 7.75 | | | wakeup |
+| f_wander, largest f arrival after valid | at most 0.5 ns | 1.54 ns | not measured | not measured | wakeup |
+| active_power, vdda while converting | at most 1 mW | 1.42 mW | | | wakeup |
+| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 2: 0.75 LSB; groups 1 and 3: valid drops at 1 and 15 LSB | | | agreement, dc_group 1 to 3 |
+| mean codes of group 2 (5.5, 7.25, 9 LSB) | | 5.9, 7.4, 9.0 | | | agreement |
+| pd_current, vdda in power-down, clock running | at most 2 uA | | | 2.57 uA | powerdown (whole circuit) |
+| bias_startup, every local bias net within 2% | at most 500 ns | 325 ns | 411 ns | 301 ns | bias_startup |
+| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl (schematic) |
 | full_scale_ratio, 16 x Delta x S / (0.222 x vdda) | 0.95 to 1.05 | 1.052 | 0.877 | 1.312 | vtc_line |
 | vtc_line_kick, f crossing with 16 units of line activity against none | at most 1 ps | 0.00 ps | 0.00 ps | 0.00 ps | vtc_line |
 | vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 1.05 ps | 1.22 ps | 1.14 ps | vtc_linearity |
 | vtc_headroom, detector tail margin | at least 0 mV | 426 mV | 199 mV | 610 mV | vtc_linearity |
 | VTC ramp slope S | 0.1 V/ns at typical | 0.102 V/ns | 0.057 V/ns | 0.172 V/ns | vtc_line |
-| ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 6.07 ns | -2.23 ns | 10.26 ns | loop_path |
-| f path outside the excess delay at full scale | | 10.2 ns | 16.3 ns | 7.1 ns | loop_path |
-| ed_min, shortest excess delay | at most 7.0 ns | 3.90 ns | 6.11 ns | 2.76 ns | ed_range |
-| ed_max, longest excess delay | at least 21 ns | 40.7 ns | 74.1 ns | 26.5 ns | ed_range |
-| ed_match, f-minus-r spread over codes | at most 2 ps | 10.8 ps | not measured: the last code's output falls after the record | 9.5 ps | ed_match |
-| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.025 LSB | 0.017 LSB | 0.043 LSB | ed_noise |
+| ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 9.01 ns | 2.30 ns | 12.33 ns | loop_path |
+| f path outside the excess delay at full scale | | 10.2 ns | 16.4 ns | 7.1 ns | loop_path |
+| ed_min, shortest excess delay | at most 7.0 ns | 0.75 ns | 1.22 ns | 0.58 ns | ed_range |
+| ed_max, longest excess delay | at least 21 ns | 37.3 ns | 64.0 ns | 25.4 ns | ed_range |
+| fine step, and the unit delay over it | five steps an LSB | 47.9 ps, 5.42 | 84.3 ps, 4.15 | 32.1 ps, 6.61 | ed_range |
+| ed_match, f minus r over codes, widths and both chain assignments | at most 2 ps | 37.1 ps | 32.7 ps | 6.7 ps | ed_match |
+| difference between the two chain assignments | | 17.6 ps | 15.5 ps | 2.9 ps | ed_match |
+| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.047 LSB | did not finish in 30 minutes | 0.091 LSB | ed_noise |
 | pd_window, wrong lead/lag outcomes | 0 | 0 | 2 | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
 | sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
 | dtc_clamps, wrong clamp outcomes | 0 | 0 | 0 | 0 | dtc_tdc |
 | unit delay of the line | 250 ps at typical | 260 ps | 350 ps | 212 ps | dtc_tdc |
-| pair's fixed r/f offset | none planned | 101 ps | 293 ps | 44 ps | dtc_tdc |
 
-Rows marked in signoff/pending are unmet; the table gives their best figures. The design review's table (doc/design_review.rst) says which run covers each finding, and the crossed corners are in doc/crossed_corners.md.
+The design review's table (doc/design_review.rst) says which run covers each finding, and the crossed corners are in doc/crossed_corners.md.
+
+### Drawn array
+
+The DTC/TDC array is drawn by layout/delay_array.tcl from the PDK's device generators: two rows of units, the upper row turned and shifted by half a unit so that every link between units is the same half-unit run, a shorted dummy at each row end, and the bias mirror, clamps and clear drivers below the rows. It covers 48,912 um2 (bounding box, signoff's delay_array.area_um2). signoff/delay_array.toml checks it with Magic's and the PDK's KLayout rules, Netgen's LVS and a capacitance extraction, and simulates the extracted array in array_inl.
+
+| Row or figure | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| DRC, LVS, extraction | clean | clean (Magic and KLayout DRC, Netgen LVS, extraction) | | | CI, signoff/delay_array.toml |
+| inl_nominal, INL of the extracted array without mismatch | at most 0.04 LSB | 0.018 LSB | 0.020 LSB | 0.018 LSB | CI, array_inl |
+| tap8_detour fault (51 fF more on tap8) | must fail inl_nominal | caught | | | CI |
+| unit delay, extracted | 260 ps on the schematic | 418 ps | 589 ps | 333 ps | signoff sim, array_inl without mismatch |
+
+The drawing is not yet good enough to replace the schematic in the whole circuit. Its wiring adds 12.7 fF to each middle node and 19.3 fF to each tap, and the extracted line draws 964 uA at typical against 488 uA on the schematic, more than the wiring explains (doc/failures/array-wiring-load.md). The replica units sit at the right end of the rows instead of being interleaved with the main line. The 10-seed inl row on the extracted array waits for both fixes (signoff/pending, array_inl_extracted).
+
+![delay_array layout](doc/delay_array_layout.png)
+
+The picture is rendered from the built GDS by doc/delay_array_layout.py with KLayout's Python module.
 
 ### Power and leakage by block
 
@@ -65,18 +83,18 @@ Rows marked in signoff/pending are unmet; the table gives their best figures. Th
 | bias, three branches | 15.4 uA | bias_startup | 0.016 uA |
 | vtc | 125.8 uA | vtc_linearity | 0.133 uA |
 | delay_array and tdc_sampler | 488 uA | dtc_tdc | 0.422 uA (line), 1.098 uA (sampler) |
-| excess_delay | 78.6 uA | ed_range (coarse 1, fine 64) | 0.196 uA |
+| excess_delay | 77.9 uA | ed_range | 0.749 uA |
 | phase_detector | 18.4 uA | pd_window | 0.276 uA |
-| sum of the blocks | 727 uA | | 2.14 uA (bench leakage) |
-| whole circuit | stopped at typical | wakeup | 2.16 uA (bench powerdown) |
+| sum of the blocks | 726 uA | | 2.65 uA (bench leakage) |
+| whole circuit | 790 uA (1.42 mW) | wakeup | 2.57 uA (bench powerdown) |
 
-The blocks add up to 727 uA at typical, against the 520 uA that the plan budgets; the line and sampler alone draw 488 uA. The whole circuit's figure at typical was not measured in this run (its wake-up run was stopped). The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on the circuits of that commit, because bench leakage has no row and CI does not run it. In power-down the blocks add up to 2.14 uA at fast_hot in bench leakage, each on its own supply, against 2.16 uA for the whole circuit in bench powerdown, where the blocks share vdda and the logic sets their state.
+Active currents are from the CI run of dc93c28 where a bench of that run prints them (dtc_tdc, ed_range, bias_startup) and from the CI run of c6c22b4 for the VTC and the phase detector, whose circuits have not changed since. The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` outside CI, because bench leakage has no row; the excess delay's figure is from its circuit as committed, the others from c6c22b4. The whole circuit draws 64 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
 
-The whole circuit converts at fast_hot: valid rises 1.72 us after pd falls, the first search finds its code, and the mean code is the same from valid on. It reads 5.94 for an 8 LSB input there, because 16 unit delays span 1.31 times the ramp's full scale (full_scale_ratio). At typical the first group of DC levels reads within 0.6 LSB of the nominal transfer. After valid the f edge arrives up to 3.2 ns off the clock edge at fast_hot, the wander that design review F10 found.
+The whole circuit now wakes and converts at typical: valid rises 1.78 us after pd falls, the first search finds its code, and the settled code is 7.75 for an 8 LSB input. At slow_cold and fast_hot valid rises at the same time but drops again, because the searched code is not the closed loop's (design review F10) and the fine step is not five steps an LSB there (doc/failures/loop-lock-after-close.md). In the DC sweep at typical the middle group converts within 0.75 LSB, while the loop loses valid at the lowest and highest levels (1 and 15 LSB).
 
-Every local bias net now settles within 416 ns at slow_cold, inside the 640 ns bias wait: the line's starver nets have their own 30 uA branches, and the VTC and the excess delay boost their nets until timers of their own end the boost (doc/failures/line-bias-settling.md, vtc-bias-startup.md, ed-bias-startup.md). The wait stays at 32 cycles, which leaves no room for a restart within 2 us. Power-down current fell from 4.05 to 2.16 uA. Most of what remains is in the sampler's launch, run and mux inverters, whose standard-Vt pfets set the pair's timing (doc/failures/pd-logic-leakage.md).
+The excess delay now swaps its chains on alternate passes, starts each chain on an edge with its own code latches and an r/f tag, and has 8 fine bits. Its shortest delay fell from 6.1 to 1.2 ns at slow_cold, which gives the loop 2.3 ns of headroom at full scale there (ed_headroom met at every corner). Its f-minus-r match is within 3 ps at fine codes up to 128 but grows with the pulse width at fine 255, and its fine step does not follow the unit delay over corners (doc/failures/ed-match-fine-255.md, ed-fine-step-corners.md).
 
-Full scale does not follow vdda. The line's unit delay is set by its input devices, and every sizing that made its nodes 80% MIM at 250 ps failed on the load of those devices (doc/failures/line-mim-fraction.md), while the ramp slope follows the bias cell's current. At slow_cold the loop at full scale, with the shortest excess delay, takes 2.2 ns longer than the clock period (doc/failures/ed-headroom-slow-cold.md).
+Full scale does not follow vdda. The line's unit delay is set by its input devices, and every sizing that made its nodes 80% MIM at 250 ps failed on the load of those devices (doc/failures/line-mim-fraction.md), while the ramp slope follows the bias cell's current.
 
 ## Commands
 
@@ -101,16 +119,17 @@ Runs that CI does not make are make targets whose results are recorded in doc/:
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Verilator, Tcl 8.6 with tcllib, GNU make, and the sky130A PDK under PDK_ROOT. Magic, Netgen, KLayout, Yosys and OpenROAD-flow-scripts are checked by CI for the layout and flow work that follows.
+The project needs the `signoff` command, which judges every row of the specification: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Verilator, Tcl 8.6 with tcllib, GNU make, Magic (the array's layout), Netgen and KLayout (run by `signoff` for LVS and DRC), KLayout's Python module (the layout picture only), and the sky130A PDK under PDK_ROOT. Yosys and OpenROAD-flow-scripts are checked by CI for the flow work that follows.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; alnar.spice is the top that benches include |
+| layout/ | delay_array.tcl, the Magic script that draws the DTC/TDC array from the PDK's device generators |
 | rtl/ | alnar_ctrl.sv and its vector wrapper for d_cosim |
 | benches/ | ngspice testbenches; disturbances/ holds the long runs, crossed.toml the crossed corners |
-| tools/ | measurement scripts (INL, code records, f arrival) and the line benches' generator |
+| tools/ | measurement scripts (INL, code records, f arrival), the tracking recurrence and the line benches' generator |
 | tests/ | tcltest cases for the measurements and the logic, planted faults in faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, tracking analysis, disturbance records, design failure notes |
+| signoff/ | the sign-off configurations (alnar.toml for the whole design, delay_array.toml for the drawn array), the locked limits and the pending list |
+| doc/ | design review table, tracking analysis, disturbance and crossed-corner records, design failure notes, the layout picture and its script |

@@ -17,9 +17,9 @@ We tried the trip stage on a two-instance deck (fine 0 and fine 255 at coarse 0,
 
 The skewed inverter lowers the trip point at every corner alike, because its pfet's overdrive grows with vdda. A single nfet against a current load trips near its own threshold, which is high at slow_cold and low at fast_hot, so the swing grows by about 1.6 times from slow_cold to fast_hot and offsets most of the current and MIM spread. The weaker loads left q2 rising on about 1 uA and added up to 3 ns to the shortest delay at slow_cold, which the loop's headroom cannot spare. The load is switched off by gon between passes, so it draws nothing while idle.
 
-The MIM loads were then scaled by about 1.5 in area, and ed_range (/tmp/excess-runs/r4) read the unit delay over the fine step as 4.83, 4.67 and 5.21 at typical, slow_cold and fast_hot, with ed_max 27.7 ns at fast_hot and ed_min 2.19 ns at slow_cold. ed_headroom held at 1.31 ns at slow_cold (bench loop_path, /tmp/excess-runs/f_loop_path_slow_cold).
+The MIM loads were then scaled by about 1.5 in area, and ed_range (signoff sim outside CI) read the unit delay over the fine step as 4.83, 4.67 and 5.21 at typical, slow_cold and fast_hot, with ed_max 27.7 ns at fast_hot and ed_min 2.19 ns at slow_cold. ed_headroom held at 1.31 ns at slow_cold (bench loop_path, a signoff sim folder outside CI).
 
-ed_match then failed at typical (/tmp/excess-runs/f_ed_match_typical): rf_spread_ps 107.7, with f minus r near 0 ps at width 0 but -8 to -20 ps at fine 0 to 128 and +4 to +111 ps at fine 255 once the width was 6 LSB or more. A shorter deck (fine 255, widths 0 to 17 LSB, both assignments) gave these spreads:
+ed_match then failed at typical (signoff sim outside CI): rf_spread_ps 107.7, with f minus r near 0 ps at width 0 but -8 to -20 ps at fine 0 to 128 and +4 to +111 ps at fine 255 once the width was 6 LSB or more. A shorter deck (fine 255, widths 0 to 17 LSB, both assignments) gave these spreads:
 
 | Trip stage at the end of the fine ramp | rf_spread_ps at fine 255 |
 |---|---|
@@ -33,15 +33,15 @@ A bias net shared with the other chain is not the path, since the chains' own lo
 
 We returned to the inverter at mid-supply and kept only the new MIM sizes, because the width dependence must be found first and the runs for the rows had to be made on one circuit. The unit delay over the fine step is again off by the first cut's spread over corners. The nfet trip with its load on ib_ed (pfet_01v8_lvt w=16 l=0.5 with a pfet switch on gon, nfet w=2 l=0.15) is the measured way to make the step follow the unit delay. It needs a fine ramp with more headroom below its trip point (less degeneration drop, or a cascoded source), and the cause of the width dependence, before it can be used.
 
-The same deck showed that code 128 sat at only 0.44 to 0.46 of code 255, so the MSB step was 23 to 33 fine steps negative and the fine section was not monotonic. This was already so in the first cut, whose ed_range measured only codes 0 and 255. With b7 raised by a quarter, ed_range (/tmp/excess-runs/r4) read the MSB step at +8.7 to +13.2 steps, the lower seven loads now short. They were raised once more from that run, which brought it to -1.6 steps at slow_cold (/tmp/excess-runs/f_ed_range_slow_cold). ed_range now prints msb_step_lsb with the fine step and the unit delay over the fine step.
+The same deck showed that code 128 sat at only 0.44 to 0.46 of code 255, so the MSB step was 23 to 33 fine steps negative and the fine section was not monotonic. This was already so in the first cut, whose ed_range measured only codes 0 and 255. With b7 raised by a quarter, ed_range (signoff sim outside CI) read the MSB step at +8.7 to +13.2 steps, the lower seven loads now short. They were raised once more from that run, which brought it to -1.6 steps at slow_cold (signoff sim outside CI). ed_range now prints msb_step_lsb with the fine step and the unit delay over the fine step.
 
 On the circuit as committed (inverter at mid-supply, new MIM sizes), ed_range reads:
 
 | Corner | Fine step (ps) | Unit delay over fine step | MSB step (fine steps) | ed_min (ns) | ed_max (ns) | Run |
 |---|---|---|---|---|---|---|
-| typical | 47.9 | 5.42 | +0.30 | 0.75 | 37.3 | /tmp/excess-runs/f2_ed_range_typical |
-| slow_cold | 84.3 | 4.15 | -1.44 | 1.22 | 64.0 | /tmp/excess-runs/f2_ed_range_slow_cold |
-| fast_hot | 32.1 | 6.61 | +1.95 | 0.58 | 25.4 | /tmp/excess-runs/f2_ed_range_fast_hot |
+| typical | 47.9 | 5.42 | +0.30 | 0.75 | 37.3 | CI run of dc93c28 |
+| slow_cold | 84.3 | 4.15 | -1.44 | 1.22 | 64.0 | CI run of dc93c28 |
+| fast_hot | 32.1 | 6.61 | +1.95 | 0.58 | 25.4 | CI run of dc93c28 |
 
 The ratio is centred on 5 but spreads 4.15 to 6.61, against 5.0 within about 10%.
 
