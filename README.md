@@ -106,7 +106,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` on each configuration in signoff/. The run on a clean clone of commit c6c22b4 took 118 minutes on 8 cores and ended SIGNOFF OPEN, 3 passed and 0 failed: the six whole-circuit runs ran into their 100-minute limit (the wake-up at fast_hot and agreement group 1 finished just before it), and the 30 array_inl seeds took 9 to 11 minutes each beside them, against 3 to 6 minutes before the line's benches took their current from the bias cell. The whole-circuit runs now use a relative tolerance of 2e-3 and a limit of 75 minutes, so that CI fits its 120 minutes; that setting was not yet run in a whole CI run. The next step is the one the design review set: devices leave the loop.
+CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml and then delay_array.toml. The run on a clean clone of commit dc93c28 took 109 minutes on 8 cores: 85 minutes for alnar.toml, of which the six whole-circuit runs took 33 to 47 minutes of CPU each beside the 30 array_inl seeds, and 23 minutes for delay_array.toml, where the three extracted array_inl runs and the three of its planted fault take about 11 minutes each. The longest single run was the wake-up at typical (2,802 s of CPU). alnar.toml ended SIGNOFF OPEN. delay_array.toml ended SIGNOFF FAIL on one item, its INL row held open because the bench's neighbours are not drawn, which had no pending row; the row was added after that run (the figures are met, see Drawn array). This is over the 75 minutes that the plan sets before the model and the flow are added. KLU (`.option klu`, all transient benches but the noise deck) cut the whole-circuit and array_inl runs by 1.7 to 1.9 times with the same figures, but the new excess delay doubles its own size (424 MOSFETs against 210, 1,301 in the six blocks), and the drawn array's benches double the cost of its INL.
 
 Runs that CI does not make are make targets whose results are recorded in doc/:
 
@@ -116,6 +116,7 @@ Runs that CI does not make are make targets whose results are recorded in doc/:
 | `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (not run yet) |
 | `make cpu` | the wake-up run's CPU accounting | doc/disturbances.md |
 | `make line-benches` | regenerates benches/dtc_tdc.sp and benches/array_inl.sp from tools/line_benches.tcl | |
+| `make layout` | draws delay_array in Magic into build/layout/ | |
 
 ## Tools
 
