@@ -106,7 +106,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml and then delay_array.toml. The run on a clean clone of commit dc93c28 took 109 minutes on 8 cores: 85 minutes for alnar.toml, of which the six whole-circuit runs took 33 to 47 minutes of CPU each beside the 30 array_inl seeds, and 23 minutes for delay_array.toml, where the three extracted array_inl runs and the three of its planted fault take about 11 minutes each. The longest single run was the wake-up at typical (2,802 s of CPU). alnar.toml ended SIGNOFF OPEN. delay_array.toml ended SIGNOFF FAIL on one item, its INL row held open because the bench's neighbours are not drawn, which had no pending row; the row was added after that run (the figures are met, see Drawn array). This is over the 75 minutes that the plan sets before the model and the flow are added. KLU (`.option klu`, all transient benches but the noise deck) cut the whole-circuit and array_inl runs by 1.7 to 1.9 times with the same figures, but the new excess delay doubles its own size (424 MOSFETs against 210, 1,301 in the six blocks), and the drawn array's benches double the cost of its INL.
+CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml and then delay_array.toml. The run on a clean clone of commit dc93c28 took 109 minutes on 8 cores: 85 minutes for alnar.toml, of which the six whole-circuit runs took 33 to 47 minutes of CPU each beside the 30 array_inl seeds, and 23 minutes for delay_array.toml, where the three extracted array_inl runs and the three of its planted fault take about 11 minutes each. The longest single run was the wake-up at typical (2,802 s of CPU). alnar.toml ended SIGNOFF OPEN. delay_array.toml ended SIGNOFF FAIL on one item, its INL row held open because the bench's neighbours are not drawn, which had no pending row. The row was added after that run (the figures are met, see Drawn array), and `signoff run signoff/delay_array.toml` alone on a clean clone of fbdf749 then ended SIGNOFF OPEN, with its fault caught. This is over the 75 minutes that the plan sets before the model and the flow are added. KLU (`.option klu`, all transient benches but the noise deck) cut the whole-circuit and array_inl runs by 1.7 to 1.9 times with the same figures, but the new excess delay doubles its own size (424 MOSFETs against 210, 1,301 in the six blocks), and the drawn array's benches double the cost of its INL.
 
 Runs that CI does not make are make targets whose results are recorded in doc/:
 
