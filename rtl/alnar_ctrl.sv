@@ -51,7 +51,7 @@ module alnar_ctrl #(
 
   function automatic logic [7:0] clamp_fine(input int value);
     if (value < 0) return 8'd0;
-    if (value > FINE_TOP) return 8'd255;
+    if (value > FINE_TOP) return 8'(FINE_TOP);
     return 8'(value);
   endfunction
 
@@ -305,7 +305,6 @@ module alnar_ctrl #(
   always_ff @(negedge done or posedge count_reset)
     if (count_reset) pass_gray_fall <= 1'b0;
     else             pass_gray_fall <= ~pass_gray_fall;
-
 
   // EXCESS-DELAY CODE
   logic [7:0] fine_binary;

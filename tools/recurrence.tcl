@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval recurrence {
     namespace export *
 
@@ -22,18 +24,12 @@ proc recurrence::corner {name} {
     return [dict get $corners $name]
 }
 
-# Largest magnitude of a list
+# Largest magnitude of a list, which must not be empty
 proc recurrence::peak {values} {
     if {[llength $values] == 0} {
         error "recurrence: no values"
     }
-    set worst 0.0
-    foreach value $values {
-        if {abs($value) > $worst} {
-            set worst [expr {abs($value)}]
-        }
-    }
-    return $worst
+    return [measure::largest_magnitude $values]
 }
 
 # Input in LSB at pass k. An input is {dc U}, {steps U0 K1 U1 K2 U2 ...} or {tone MEAN AMPLITUDE HZ}.
