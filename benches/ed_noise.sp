@@ -46,7 +46,9 @@ vrb rb 0 dc {vdd/2} ac 1
 
 .control
 let half = const.vdd_c/2
-dc vrb 0.4 1.4 0.5m
+* 5 mV steps: at slow_cold every point of the sweep needs a gmin search, and the interpolated trip
+* point lands within a few uV of a 0.1 mV sweep's.
+dc vrb 0.4 1.4 5m
 meas dc v_trip when v(qb)=$&half
 alter vrb dc = $&v_trip
 alter vra dc = $&v_trip
