@@ -254,6 +254,22 @@ test inl-command {the INL script prints its figures from a log} -body {
     exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] $path
 } -match regexp -result {^inl_lsb = [0-9.]+e-1[0-9]\ndnl_lsb = [0-9.]+e-1[0-9]\nlsb_ps = 250$}
 
+test inl-command-prefix {the INL script reads another prefix, and the tap that bends shows} -body {
+    set text ""
+    for {set code 0} {$code < 17} {incr code} {
+        set delay [expr {1e-9 + $code * 250e-12 + ($code == 8 ? 50e-12 : 0.0)}]
+        append text "tap_d$code = $delay\ndtc_d$code = [expr {1e-9 + $code * 250e-12}]\n"
+    }
+    set path [scratch run4.log $text]
+    exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] -prefix tap_d $path
+} -result "inl_lsb = 0.2\ndnl_lsb = 0.2\nlsb_ps = 250"
+
+test inl-command-prefix-missing {a prefix with no delays fails} -body {
+    set path [scratch run5.log "dtc_d0 = 1e-9\n"]
+    catch {exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] -prefix tap_d $path} message
+    set message
+} -match glob -result {*tap_d0 is missing*}
+
 test inl-command-missing {the INL script fails on a missing log} -body {
     catch {exec tclsh [file join [file dirname [info script]] .. tools inl.tcl] /nonexistent/run.log} message options
     dict get $options -errorcode

@@ -83,9 +83,14 @@ proc measure::endpoint_inl {delays} {
 }
 
 proc measure::dtc_delays {figures {codes 17}} {
+    return [delays $figures dtc_d $codes]
+}
+
+# One delay a code, read as PREFIX0, PREFIX1 and so on.
+proc measure::delays {figures prefix {codes 17}} {
     set delays {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend delays [require $figures dtc_d$code]
+        lappend delays [require $figures $prefix$code]
     }
     return $delays
 }
