@@ -48,7 +48,7 @@ overrange lostedge pdmid: rtl
 	  --out $(BUILD)/$@ | tee $(BUILD)/$@.txt
 
 # CROSSED CORNERS, recorded in doc/crossed_corners.md
-CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range
+CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range loop_path
 
 crossed: rtl
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt
