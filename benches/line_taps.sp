@@ -12,12 +12,13 @@ xload_ramp ib_ramp ib_ramp vdda_bias vdda_bias sky130_fd_pr__pfet_01v8_lvt w=2 l
 xload_ed ib_ed ib_ed vdda_bias vdda_bias sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STIMULUS
-* Three passes 20 ns apart. clear is released 0.5 ns before each edge and returns with its fall,
-* as in the sampler, and the third pass is measured.
-vin in_src 0 pulse(0 {vddd} 2n 100p 100p 9.9n 20n)
+* Three passes 25 ns apart. clear is released 0.5 ns before each edge and returns with its fall,
+* as in the sampler, and the third pass is measured. Each pass lasts 18 ns, so that a line slowed
+* by a mismatch draw of the bias still reaches tap16 within it.
+vin in_src 0 pulse(0 {vddd} 2n 100p 100p 17.9n 25n)
 rin in_src in_a 500
 xbuf_in in_a 0 0 vddd vddd line_in sky130_fd_sc_hd__buf_2
-vclear clear_src 0 pulse({vddd} 0 1.5n 100p 100p 10.4n 20n)
+vclear clear_src 0 pulse({vddd} 0 1.5n 100p 100p 18.4n 25n)
 rclear clear_src clear_a 500
 xbuf_clear clear_a 0 0 vddd vddd clear sky130_fd_sc_hd__buf_2
 vrst rst 0 0
@@ -55,7 +56,7 @@ xload_end line_end vdda 0 tap_load
 xload_replica replica_out vdda 0 tap_load
 
 .option klu
-.tran 20p 62n
+.tran 20p 77n
 
 .control
 run
