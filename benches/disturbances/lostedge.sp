@@ -40,7 +40,7 @@ ccode3 code3 0 10f
 ccode4 code4 0 10f
 cvalid valid 0 10f
 
-.option klu
+.option reltol=2e-3 klu
 .tran {tperiod} {tend}
 .meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
 .meas tran bench_release when v(pd)={vddd/2} fall=1
