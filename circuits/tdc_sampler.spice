@@ -93,7 +93,7 @@ xreset slave rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * stopped at 0.7 V) and end before the cycle's end resets go (3 ns at the fastest).
 xr_inv r_in r_inb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
 xr_delay r_inb r_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=1.5
-xr_pulse r_inb r_delayed r_pulse vdda vssa tdc_sampler_nor2
+xr_pulse r_inb r_delayed r_pulse vdda_r vssa tdc_sampler_nor2
 * f is taken by level (below); this inverter only gives f_in the same load as r_in.
 xf_inv f_in f_inb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
 
@@ -112,18 +112,18 @@ xphase_reset phaseb end rst phase vdda vssa tdc_sampler_nor3
 xphase_delay1 phase phase_d1 vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xphase_delay2 phase_d1 phase_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xrun phaseb phase_delayed go runb vdda vssa tdc_sampler_oai21
-xrun_inv runb run vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
+xrun_inv runb run vdda_r vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xclear_inv run clear vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
-xlaunch_inv clear line_in vdda vssa tdc_sampler_inv wn=2 wp=4 l=0.15
+xlaunch_inv clear line_in vdda_r vssa tdc_sampler_inv wn=2 wp=4 l=0.15
 
 * DTC MUX
 * Footed domino, evaluated only in the DTC phase. Stack j conducts when therm1..thermj are one and
 * therm(j+1) is zero (state(j+1) is its complement), and fires on the rise of tap j.
-xdtc gob phase dtc vdda vssa tdc_sampler_nor2
+xdtc gob phase dtc vdda_r vssa tdc_sampler_nor2
 xprecharge dynamic dtc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeeper dynamic mux_out vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfoot foot dtc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmux_inv dynamic mux_out vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
+xmux_inv dynamic mux_out vdda_r vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xstack0_top dynamic state1 stack0_a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstack0_mid stack0_a vdda stack0_b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstack0_tap stack0_b tap0 foot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -204,7 +204,7 @@ xend_nand line_end phase_delayed line_endb vdda vssa tdc_sampler_nand2
 xsample f_arrivedb line_endb relaunchb take vdda vssa tdc_sampler_aoi21
 xtake_inv take takeb vdda vssa tdc_sampler_inv wn=0.5 wp=1 l=0.15
 xtake_delay takeb take_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.84 l=0.5
-xpulse takeb take_delayed sample_pulse vdda vssa tdc_sampler_nor2 wn=1 wp=4
+xpulse takeb take_delayed sample_pulse vdda_r vssa tdc_sampler_nor2 wn=1 wp=4
 * rst holds the sample pulse open, so the flops load the cleared taps.
 xpulse_rst_p1 pulse_rst_mid sample_pulse vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpulse_rst_p2 sampleb rst pulse_rst_mid vdda sky130_fd_pr__pfet_01v8_hvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ hvt, so it is quiet in power-down, and wider, since every sample pulse ends through it
@@ -229,22 +229,35 @@ xtoggle phase phaseb rstb done vdda vssa tdc_sampler_toggle
 * Logic on the f path copies the gates of the r path between go and the relaunched tap0; the two
 * replica units in the array copy the four front dummies.
 xrep_run vdda vssa fseen rep_runb vdda vssa tdc_sampler_oai21
-xrep_run_inv rep_runb rep_run vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
+xrep_run_inv rep_runb rep_run vdda_f vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xrep_clear_inv rep_run rep_clear vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
-xrep_launch_inv rep_clear replica_in vdda vssa tdc_sampler_inv wn=2 wp=4 l=0.15
+xrep_launch_inv rep_clear replica_in vdda_f vssa tdc_sampler_inv wn=2 wp=4 l=0.15
 xrep_precharge rep_dynamic fseen vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_keeper rep_dynamic rep_mux vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep_foot rep_foot fseen vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrep_stack_top rep_dynamic vdda rep_stack_a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_stack_mid rep_stack_a vdda rep_stack_b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_stack_tap rep_stack_b replica_out rep_foot vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep_mux_inv rep_dynamic rep_mux vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
+xrep_mux_inv rep_dynamic rep_mux vdda_f vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xrep_phase_set rep_mux vssa rep_phaseb vdda vssa tdc_sampler_nor2
 xrep_phase_reset rep_phaseb vssa rst rep_phase vdda vssa tdc_sampler_nor3 $ takes rst like phase_reset, so its pull-up is stacked off in power-down
 xrep_phase_delay1 rep_phase rep_phase_d1 vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xrep_phase_delay2 rep_phase_d1 rep_phase_delayed vdda vssa tdc_sampler_inv wn=0.42 wp=0.42 l=0.45
 xrep_relaunch vssa rep_phase_delayed vdda rep_relaunchb vdda vssa tdc_sampler_oai21
-xrep_relaunch_inv rep_relaunchb rep_relaunch vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
+xrep_relaunch_inv rep_relaunchb rep_relaunch vdda_f vssa tdc_sampler_inv wn=1 wp=2 l=0.15
 xrep_relaunch_inv2 rep_relaunch rep_relaunch2 vdda vssa tdc_sampler_inv wn=1 wp=2 l=0.15
-xrep_relaunch_inv3 rep_relaunch2 replica_end vdda vssa tdc_sampler_inv wn=2 wp=4 l=0.15
+xrep_relaunch_inv3 rep_relaunch2 replica_end vdda_f vssa tdc_sampler_inv wn=2 wp=4 l=0.15
+* SLEEP HEADERS
+* The gates on vdda_r and vdda_f have low outputs while rst is high, held by their own nfets, so
+* their pfets lose the supply instead of leaking 1 uA with it across them at fast_hot. r path and
+* replica have a header each, so neither dips the other's supply. Each header with its decap costs
+* the launch inverter about 2 ps at slow_cold.
+xsleep_p sleep_n rst vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, off in power-down
+xsleep_n sleep_n rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsleep_ip sleep sleep_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both header gates
+xsleep_in sleep sleep_n vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xheader_r vdda_r sleep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ ten times the pfets it feeds
+xdecap_r vssa vdda_r vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 pF, supplies each edge's charge
+xheader_f vdda_f sleep vdda vdda sky130_fd_pr__pfet_01v8_hvt w=160 l=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xdecap_f vssa vdda_f vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends tdc_sampler
