@@ -249,9 +249,9 @@ xrep_relaunch_inv2 rep_relaunch rep_relaunch2 vdda vssa tdc_sampler_inv wn=1 wp=
 xrep_relaunch_inv3 rep_relaunch2 replica_end vdda_f vssa tdc_sampler_inv wn=2 wp=4 l=0.15
 * SLEEP HEADERS
 * The gates on vdda_r and vdda_f have low outputs while rst is high, held by their own nfets, so
-* their pfets lose the supply instead of leaking 1 uA with it across them at fast_hot. r path and
-* replica have a header each, so neither dips the other's supply. Each header with its decap costs
-* the launch inverter about 2 ps at slow_cold.
+* their pfets lose the supply instead of leaking 1 uA with it across them at fast_hot. The r path and
+* the replica have a header each, so that neither dips the other's supply. The sampler has no pd_a,
+* so the headers follow rst and recharge their decaps at every release.
 xsleep_p sleep_n rst vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, off in power-down
 xsleep_n sleep_n rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsleep_ip sleep sleep_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both header gates
