@@ -86,6 +86,6 @@ Each cell reads before / after. The loop is 1.5 to 4.2 ps slower, against 15 ps 
 
 The ed_range change at typical is not the headers either. The swap toggle's master latch has no reset, so the operating point leaves it in either state, and the first pass of each instance runs on one chain or the other. With the headers the operating point found the master high at typical, where it had been low. With the master set low by a .nodeset in a copy of the run deck, min_ns reads 0.7501 ns, max_ns 37.342 ns and fine_step_ps 47.937 against 47.938 before. At fast_hot the master sits at 0.93 V at the operating point in both runs. Set low in copies of both decks, min_ns reads 0.5758 and 0.5764 ns, max_ns 25.374 and 25.376 ns, and msb_step_lsb 2.108 and 2.083, before and after, while the .nodeset alone moved msb_step_lsb before the headers from 1.947 to 2.108. ed_match at slow_cold shows the same: in most cases the two chain assignments trade places between the two runs.
 
-ed_noise was not run at slow_cold, where it does not finish. Its figure comes from the ramp stage subcircuit alone, which is unchanged, and the whole block sits in power-down beside it.
+ed_noise reads the same before and after, 0.0468 LSB at typical and 0.0908 LSB at fast_hot (`signoff sim signoff/alnar.toml ed_noise --corner typical,fast_hot -j 2`). Its figure comes from the ramp stage subcircuit, which is unchanged, and the whole block sits in power-down beside it. At slow_cold (`signoff sim signoff/alnar.toml ed_noise --corner slow_cold -j 1`) the run on 6e48169 stepped gmin at every point of its DC sweep and was stopped after 30 minutes, as in CI, while the run on b439171 needed no gmin stepping and finished in 9 minutes at 0.0203 LSB.
 
 What is left in the excess delay is the ramp inverters (0.21 uA), whose rising edge sets every delay, and the b7 and b6 inverters of the Gray decode (0.15 uA), whose outputs follow the code, so they were left on vdda.
