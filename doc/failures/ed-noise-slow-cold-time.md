@@ -4,4 +4,4 @@ In the CI run of dc93c28 the ed_noise deck finished at typical (0.047 LSB) and f
 
 Open. The next step is to time the sweep alone at slow_cold and coarsen it around the trip point, or give it a start point from the typical trip voltage.
 
-With the sleep headers of the excess delay (commit b439171, see the note on standard-Vt logic leakage in power-down) the same deck needs no gmin stepping at slow_cold and finished in 9 minutes at 0.0203 LSB (`signoff sim signoff/alnar.toml ed_noise --corner slow_cold -j 1`, outside CI). The run on 6e48169 beside it was again stopped after 30 minutes. Why the idle block's change removes the gmin stepping has not been looked into.
+With the sleep headers of the excess delay (commit b439171, see Standard-Vt logic leaks in power-down, Sleep headers) the same deck needs no gmin stepping at slow_cold and finished in 9 minutes at 0.0203 LSB (`signoff sim signoff/alnar.toml ed_noise --corner slow_cold -j 1`, outside CI). The run on 6e48169 beside it was again stopped after 30 minutes. Why the idle block's change removes the gmin stepping has not been looked into.
