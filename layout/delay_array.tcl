@@ -135,7 +135,7 @@ set column_pitch 120
 # nfets, pfets: lists of {kind w l nf gate source drain}.
 # tracks: nfet half then pfet half, bottom to top. global: tracks that run the whole width.
 # caps: {size top bottom left} over the nfet row, bottom plate on vssa.
-proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}} {joins {}}} {
+proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}} {joins {}} {fixed_height 0}} {
     global devices rail track_pitch column_pitch
     foreach d [concat $nfets $pfets] { device {*}[lrange $d 0 3] }
     foreach c [concat $caps $reserve] { mim [lindex $c 0] }
@@ -198,6 +198,10 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     }
     set channel_top [expr {$channel + ($i - 1) * $track_pitch + 100}]
     set top [expr {$channel_top + $prow_height}]
+    if {$fixed_height} {
+        if {$top > $fixed_height} { error "$name is taller than $fixed_height" }
+        set top $fixed_height
+    }
     foreach d $pdevices {
         lassign $d cell cx cy
         place $cell $cx [expr {$top + $cy}]
@@ -402,12 +406,17 @@ proc track_name {net half ty} {
 # as dummies, so that every unit sees the same surroundings. The devices on the middle node stand
 # side by side, and the signal tracks sit in the middle of the channel with an empty track between
 # each of them and from the bias and clear tracks, to keep the middle node and the taps light.
-set unit_ntracks {vssa_t vbn sn1 sn2 clearn rclearn space1 in_n space2 out_n space3 middle_n}
-set unit_ptracks {middle_p space4 out_p space5 in_p space6 sp1 sp2 clearb rclearb vbp vdda_t}
-set unit_global {vssa_t vbn clearn rclearn clearb rclearb vbp vdda_t}
+set unit_ntracks {vssa_t rclearn vbn sn1 sn2 clearn space1 in_n space2 out_n space3 middle_n}
+set unit_ptracks {middle_p space4 out_p space5 in_p space6 sp1 sp2 clearb vbp rclearb vdda_t}
+set unit_global {vssa_t vbn clearn clearb vbp vdda_t}
 
-proc unit {name cmid load clear width {reach {}} {caps {}}} {
+# The replica's clear nets run only through the replica and the dummies at the right end, and are fed
+# from that end. Through every unit they would carry about 250 fF against the gates of four units,
+# so the replica's clear would release several ns after its input rises.
+proc unit {name cmid load clear width {reach {}} {caps {}} {rclear 0}} {
     global unit_ntracks unit_ptracks unit_global
+    set global $unit_global
+    if {$rclear} { lappend global rclearn rclearb }
     set dummy [expr {$clear eq "dummy"}]
     set clearn [expr {$clear eq "replica" ? "rclearn" : "clearn"}]
     set clearb [expr {$clear eq "replica" ? "rclearb" : "clearb"}]
@@ -434,7 +443,7 @@ proc unit {name cmid load clear width {reach {}} {caps {}}} {
         set pfets [lmap d $pfets { list {*}[lrange $d 0 3] vdda vdda vdda }]
         set caps [lmap c $caps { lreplace $c 1 1 vssa }]
     }
-    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $unit_global $caps $width 400 $reach {{4.1}} {in middle out}
+    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $global $caps $width 400 $reach {{4.1}} {in middle out}
 }
 
 # BIAS, CLAMPS AND CLEAR DRIVERS
@@ -449,10 +458,6 @@ proc bias_block {name reach} {
         {n 2 0.15 1 clear vssa clearb}
         {n 2 0.15 1 rst vssa clearb}
         {n 2 0.15 1 clearb vssa clearn}
-        {n 0.5 0.15 1 replica_in vssa replica_low}
-        {n 1 0.15 1 replica_low vssa rclearb}
-        {n 1 0.15 1 rst vssa rclearb}
-        {n 0.5 0.15 1 rclearb vssa rclearn}
     }
     set pfets {
         {plvt 4 1 1 ib_line vdda ib_line}
@@ -465,17 +470,36 @@ proc bias_block {name reach} {
         {p 4 0.15 1 clear vdda clear_mid}
         {p 4 0.15 1 rst clear_mid clearb}
         {p 4 0.15 1 clearb vdda clearn}
+    }
+    set shared {vbn vbp bias_feed pd_a pd_b clear rst clearb clearn}
+    set ntracks [concat vssa_t [lmap n $shared { string cat $n _n }]]
+    set ptracks [concat [lmap n $shared { string cat $n _p }] replica_in_p ib_line clear_mid vdda_t]
+    set caps {{10 vbn vssa 3800} {10 vdda vbp 6600}}
+    set margin [expr {80 + 15 * 120 + 200}]
+    stripe $name $nfets $pfets $ntracks $ptracks {} $caps 0 $margin $reach
+}
+
+# REPLICA CLEAR DRIVERS
+# They stand at the right end of the lower row, next to the replica, with the unit's height and its
+# rail, vssa_t, vdda_t and replica clear tracks at the same places, so that all of these abut. Fed
+# from the bias stripe, the two clear nets ran 450 um and released the replica about 2 ns after its
+# input rose, while its starvers fought the clear devices.
+proc rclear_block {name width height reach} {
+    set nfets {
+        {n 0.5 0.15 1 replica_in vssa replica_low}
+        {n 1 0.15 1 replica_low vssa rclearb}
+        {n 1 0.15 1 rst vssa rclearb}
+        {n 0.5 0.15 1 rclearb vssa rclearn}
+    }
+    set pfets {
         {p 1 0.15 1 replica_in vdda replica_low}
         {p 2 0.15 1 replica_low vdda rclear_mid}
         {p 2 0.15 1 rst rclear_mid rclearb}
         {p 1 0.15 1 rclearb vdda rclearn}
     }
-    set shared {vbn vbp bias_feed pd_a pd_b clear rst clearb clearn replica_in replica_low rclearb rclearn}
-    set ntracks [concat vssa_t [lmap n $shared { string cat $n _n }]]
-    set ptracks [concat [lmap n $shared { string cat $n _p }] ib_line clear_mid rclear_mid vdda_t]
-    set caps {{10 vbn vssa 3800} {10 vdda vbp 6600}}
-    set margin [expr {80 + 15 * 120 + 200}]
-    stripe $name $nfets $pfets $ntracks $ptracks {} $caps 0 $margin $reach
+    set ntracks {vssa_t rclearn_n space_a replica_in_n replica_low_n space_b rst_n rclearb_n space_c space_d space_e space_f}
+    set ptracks {space_g space_h space_i space_j rst_p replica_in_p replica_low_p rclear_mid rclearn_p space_k rclearb_p vdda_t}
+    stripe $name $nfets $pfets $ntracks $ptracks {vssa_t rclearn_n rclearb_p vdda_t} {} $width 1000 $reach {{4.1}} {} $height
 }
 
 # ARRAY
@@ -509,8 +533,10 @@ proc draw_array {} {
     set unit [unit da_unit 2.8 0 main $width $reach]
     set caps [dict get $unit caps]
     unit da_unit_load 2.8 1 main $width $reach [list [list 2.8 middle vssa [lindex $caps 0]] [list 1.5 out vssa [lindex $caps 1]]]
-    unit da_unit_replica 4.1 1 replica $width $reach [list [list 4.1 middle vssa {left middle_n}] [list 1.5 out vssa [lindex $caps 1]]]
-    unit da_unit_dummy 2.8 0 dummy $width {} [list [list 2.8 middle vssa [lindex $caps 0]] [list 1.5 out vssa [lindex $caps 1]]]
+    unit da_unit_replica 4.1 1 replica $width $reach [list [list 4.1 middle vssa {left middle_n}] [list 1.5 out vssa [lindex $caps 1]]] 1
+    set dummy_caps [list [list 2.8 middle vssa [lindex $caps 0]] [list 1.5 out vssa [lindex $caps 1]]]
+    unit da_unit_dummy 2.8 0 dummy $width {} $dummy_caps
+    unit da_unit_dummy_end 2.8 0 dummy $width {} $dummy_caps 1
     set height [dict get $unit height]
     set ty [dict get $unit tracks]
     set track_a [expr {$height + 150}]
@@ -526,8 +552,9 @@ proc draw_array {} {
         set p0 [expr {2 * ($s - 1)}]
         set p1 [expr {$p0 + 1}]
         if {$s == 0 || $s == $slots - 1} {
-            place da_unit_dummy [expr {$s * $width}] 0
-            place da_unit_dummy [expr {($s + 1) * $width + $shift}] $top 180
+            set dummy [expr {$s == 0 ? "da_unit_dummy" : "da_unit_dummy_end"}]
+            place $dummy [expr {$s * $width}] 0
+            place $dummy [expr {($s + 1) * $width + $shift}] $top 180
             continue
         }
         place [unit_cell [lindex $order $p0]] [expr {$s * $width}] 0
@@ -576,7 +603,7 @@ proc draw_array {} {
     }
 
     # BIAS
-    set columns {vssa_t vdda_t vbn vbp clearn clearb rclearn rclearb}
+    set columns {vssa_t vdda_t vbn vbp clearn clearb}
     set column_x [dict create]
     set i 0
     foreach net $columns {
@@ -591,6 +618,9 @@ proc draw_array {} {
     }
     set replica_x [expr {([llength $order] / 2 - 1) * $width + 200}]
     dict lappend reach replica_in_p [expr {$replica_x - $bias_x}]
+    set end [expr {$slots * $width}]
+    set feed_x [dict create replica_in_p [expr {$end + 1000}] rst_p [expr {$end + 1160}]]
+    dict for {track x} $feed_x { dict lappend reach $track [expr {$x - $bias_x}] }
     set bias [bias_block da_bias $reach]
     load delay_array
     set bias_y [expr {-[dict get $bias height] - 200}]
@@ -608,6 +638,39 @@ proc draw_array {} {
         rect metal3 [expr {$x - 38}] [expr {$y0 - 38}] 0 [expr {$y0 + 38}]
         rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] [expr {$width + $half}] [expr {$y1 + 38}]
     }
+
+    # REPLICA CLEAR
+    # Inputs come up from the bias stripe, and the upper row takes the clear nets from a riser past
+    # its right end.
+    set up_x [expr {$end + $shift + 400}]
+    set rreach [dict create]
+    dict for {track x} $feed_x { dict lappend rreach $track [expr {$x - $end}] }
+    set rclear [rclear_block da_rclear [expr {$shift + 1000}] $height $rreach]
+    load delay_array
+    place da_rclear $end 0
+    set rty [dict get $rclear tracks]
+    foreach {net track} {vssa_t vssa_t rclearn rclearn_n rclearb rclearb_p vdda_t vdda_t} {
+        if {[dict get $rty $track] != [dict get $ty $net]} { error "replica clear block: $net off its track" }
+    }
+    dict for {track x} $feed_x {
+        set yb [expr {$bias_y + [dict get $bias_ty $track]}]
+        set y0 [dict get $rty $track]
+        rect metal4 [expr {$x - 38}] $yb [expr {$x + 38}] $y0
+        via via3 $x $yb
+        via via3 $x $y0
+    }
+    set i 0
+    foreach net {rclearn rclearb} {
+        set x [expr {$up_x + $i * 160}]
+        set y0 [dict get $ty $net]
+        set y1 [expr {$top - $y0}]
+        rect metal4 [expr {$x - 38}] $y0 [expr {$x + 38}] $y1
+        via via3 $x $y0
+        via via3 $x $y1
+        rect metal3 [expr {$end + $shift - 200}] [expr {$y1 - 38}] [expr {$x + 38}] [expr {$y1 + 38}]
+        incr i
+    }
+
     set yb [expr {$bias_y + [dict get $bias_ty replica_in_p]}]
     rect metal4 [expr {$replica_x - 38}] $yb [expr {$replica_x + 38}] $track_b
     via via3 $replica_x $yb
