@@ -132,11 +132,16 @@ set rail 96
 set track_pitch 140
 set column_pitch 120
 
+# Row tracks run over the device rows near the rails, out of the channel: metal4 under the MIMs in
+# the nfet row, metal3 in the pfet row. The MIMs stand on mim_floor, clear of the third metal4 track.
+set mim_floor 580
+
 # nfets, pfets: lists of {kind w l nf gate source drain}.
 # tracks: nfet half then pfet half, bottom to top. global: tracks that run the whole width.
 # caps: {size top bottom left} over the nfet row, bottom plate on vssa.
-proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}} {joins {}} {fixed_height 0}} {
-    global devices rail track_pitch column_pitch
+# rows: {track side offset layer}, side n from the bottom and p from the top.
+proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}} {reserve {}} {joins {}} {fixed_height 0} {rows {}}} {
+    global devices rail track_pitch column_pitch mim_floor
     foreach d [concat $nfets $pfets] { device {*}[lrange $d 0 3] }
     foreach c [concat $caps $reserve] { mim [lindex $c 0] }
     cellname create $name
@@ -188,7 +193,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
         set g [dict get $devices [mim [lindex $c 0]]]
         lassign [dict get $g m3] -> my1
         lassign [dict get $g capm] -> -> -> cy2
-        set channel [expr {max($channel, $rail + 300 - $my1 + $cy2 + 310)}]
+        set channel [expr {max($channel, $mim_floor - $my1 + $cy2 + 310)}]
     }
     set ty [dict create]
     set i 0
@@ -201,6 +206,12 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     if {$fixed_height} {
         if {$top > $fixed_height} { error "$name is taller than $fixed_height" }
         set top $fixed_height
+    }
+    set row_layer [dict create]
+    foreach r $rows {
+        lassign $r t side offset layer
+        dict set ty $t [expr {$side eq "n" ? $offset : $top - $offset}]
+        dict set row_layer $t $layer
     }
     foreach d $pdevices {
         lassign $d cell cx cy
@@ -229,6 +240,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     if {[llength $wells]} { rect nwell 0 [tcl::mathfunc::min {*}$wells] $width [expr {$height + 30}] }
 
     # STUBS
+    set row_gates {}
     set spans [dict create]
     set segments {}
     dict for {t xs} $reach { foreach x $xs { dict lappend spans $t $x } }
@@ -266,9 +278,21 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
         set gy [expr {$cy + ($py1 + $py2) / 2}]
         rect metal1 [expr {$gx - 26}] [expr {$cy + $py1}] [expr {$cx + $px2}] [expr {$cy + $py2}]
         via via1 $gx $gy
+        if {$gate eq $railnet} {
+            rect metal2 [expr {$gx - 26}] $gy [expr {$gx + 26}] $rail_y
+            lappend segments [list $gx $gy $rail_y $gate]
+            continue
+        }
         set track [track_name $gate $half $ty]
         rect metal2 [expr {$gx - 26}] $gy [expr {$gx + 26}] [dict get $ty $track]
         via via2 $gx [dict get $ty $track]
+        if {[dict exists $row_layer $track]} {
+            lappend row_gates $gx
+            if {[dict get $row_layer $track] eq "metal4"} {
+                via via3 $gx [dict get $ty $track]
+                box1 metal3 $gx [dict get $ty $track] 100 100
+            }
+        }
         dict lappend spans $track $gx
         lappend segments [list $gx $gy [dict get $ty $track] $gate]
     }
@@ -293,15 +317,26 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
         lappend lefts $left
         set cap_right [expr {$left + $mx2 - $mx1 + 300}]
         set cx [expr {$left - $mx1}]
-        set cy [expr {$rail + 300 - $my1}]
+        set cy [expr {$mim_floor - $my1}]
         place $cell $cx $cy
         lassign [dict get $g bottom] bx1 by1 bx2 by2
         set x [expr {$cx + ($bx1 + $bx2) / 2}]
         if {$bottomnet eq "vssa"} {
-            rect metal4 [expr {$x - 38}] [expr {$cy + $by1 + 20}] [expr {$x + 38}] [expr {$rail / 2}]
-            via via3 $x [expr {$rail / 2}]
-            via via2 $x [expr {$rail / 2}]
-            box1 metal3 $x [expr {$rail / 2}] 100 100
+            # A metal3 strap down from the bottom plate to the rail, clear of the via stacks of the
+            # gates on the row tracks.
+            set strap ""
+            for {set d 0} {$d < $mx2 - $mx1} {incr d 10} {
+                foreach xs [list [expr {$x - $d}] [expr {$x + $d}]] {
+                    if {$xs - 50 < $cx + $mx1 || $xs + 50 > $cx + $mx2} continue
+                    set clear 1
+                    foreach gx $row_gates { if {abs($gx - $xs) < 150} { set clear 0 } }
+                    if {$clear} { set strap $xs; break }
+                }
+                if {$strap ne ""} break
+            }
+            if {$strap eq ""} { error "no room for the bottom strap of a MIM in $name" }
+            rect metal3 [expr {$strap - 38}] [expr {$cy + $my1 + 20}] [expr {$strap + 38}] [expr {$rail / 2 - 2}]
+            via via2 $strap [expr {$rail / 2 - 2}]
         } else {
             set track [track_name $bottomnet n $ty]
             rect metal4 [expr {$x - 38}] [expr {$cy + $by2 - 20}] [expr {$x + 38}] [dict get $ty $track]
@@ -356,6 +391,7 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
     # MARGIN COLUMNS
     set column 80
     foreach {from to} {vssa_t rail_vssa vdda_t rail_vdda} {
+        if {![dict exists $ty $from]} continue
         set y1 [dict get $ty $from]
         set y2 [expr {$to eq "rail_vssa" ? $rail / 2 : $height - $rail / 2}]
         rect metal2 [expr {$column - 26}] $y1 [expr {$column + 26}] $y2
@@ -379,7 +415,11 @@ proc stripe {name nfets pfets ntracks ptracks global caps width margin {reach {}
 
     # TRACKS
     dict for {t y} $ty {
-        if {$t in $global} {
+        if {[dict exists $row_layer $t]} {
+            if {$t in $global || [dict exists $spans $t]} {
+                rect [dict get $row_layer $t] 0 [expr {$y - 38}] $width [expr {$y + 38}]
+            }
+        } elseif {$t in $global} {
             rect metal3 0 [expr {$y - 38}] $width [expr {$y + 38}]
         } elseif {[dict exists $spans $t]} {
             set xs [dict get $spans $t]
@@ -404,19 +444,24 @@ proc track_name {net half ty} {
 # UNIT
 # Every unit carries the devices of a tap load. Where the schematic has no load, they are tied off
 # as dummies, so that every unit sees the same surroundings. The devices on the middle node stand
-# side by side, and the signal tracks sit in the middle of the channel with an empty track between
-# each of them and from the bias and clear tracks, to keep the middle node and the taps light.
-set unit_ntracks {vssa_t rclearn vbn sn1 sn2 clearn space1 in_n space2 out_n space3 middle_n}
-set unit_ptracks {middle_p space4 out_p space5 in_p space6 sp1 sp2 clearb vbp rclearb vdda_t}
-set unit_global {vssa_t vbn clearn clearb vbp vdda_t}
+# side by side. The bias and clear nets run on row tracks, and gates tied off drop straight to their
+# rail, so that the channel holds only the signal and starver nets. The signal tracks sit next to
+# their rows with an empty track between each of them, and the starver nets take the middle.
+set unit_ntracks {out_n space2 middle_n space3 in_n sn1 sn2}
+set unit_ptracks {sp2 sp1 in_p space4 middle_p space5 out_p}
+set unit_global {vbn clearn clearb vbp}
+# The replica's clear tracks, absent from the main units, sit between the bias and the clear tracks,
+# which then run about 1 um apart. Side by side they coupled about 100 fF along the array.
+set unit_rows {{vbn n 194 metal4} {rclearn n 334 metal4} {clearn n 474 metal4} {vbp p 194 metal3} {rclearb p 334 metal3} {clearb p 474 metal3}}
 
 # The replica's clear nets run only through the replica and the dummies at the right end, and are fed
 # from that end. Through every unit they would carry about 250 fF against the gates of four units,
-# so the replica's clear would release several ns after its input rises.
+# so the replica's clear would release several ns after its input rises. The line's clear nets stop
+# short of the replica for the same reason.
 proc unit {name cmid load clear width {reach {}} {caps {}} {rclear 0}} {
-    global unit_ntracks unit_ptracks unit_global
+    global unit_ntracks unit_ptracks unit_global unit_rows
     set global $unit_global
-    if {$rclear} { lappend global rclearn rclearb }
+    if {$rclear} { set global {vbn vbp rclearn rclearb} }
     set dummy [expr {$clear eq "dummy"}]
     set clearn [expr {$clear eq "replica" ? "rclearn" : "clearn"}]
     set clearb [expr {$clear eq "replica" ? "rclearb" : "clearb"}]
@@ -443,7 +488,9 @@ proc unit {name cmid load clear width {reach {}} {caps {}} {rclear 0}} {
         set pfets [lmap d $pfets { list {*}[lrange $d 0 3] vdda vdda vdda }]
         set caps [lmap c $caps { lreplace $c 1 1 vssa }]
     }
-    stripe $name $nfets $pfets $unit_ntracks $unit_ptracks $global $caps $width 400 $reach {{4.1}} {in middle out}
+    # The MIMs of a dummy are tied off through a vssa track in place of sn1.
+    set ntracks [expr {$dummy ? [lreplace $unit_ntracks 0 0 vssa_t] : $unit_ntracks}]
+    stripe $name $nfets $pfets $ntracks $unit_ptracks $global $caps $width 400 $reach {{4.1}} {in middle out} 0 $unit_rows
 }
 
 # BIAS, CLAMPS AND CLEAR DRIVERS
@@ -481,7 +528,7 @@ proc bias_block {name reach} {
 
 # REPLICA CLEAR DRIVERS
 # They stand at the right end of the lower row, next to the replica, with the unit's height and its
-# rail, vssa_t, vdda_t and replica clear tracks at the same places, so that all of these abut. Fed
+# rails and replica clear row tracks at the same places, so that all of these abut. Fed
 # from the bias stripe, the two clear nets ran 450 um and released the replica about 2 ns after its
 # input rose, while its starvers fought the clear devices.
 proc rclear_block {name width height reach} {
@@ -497,9 +544,28 @@ proc rclear_block {name width height reach} {
         {p 2 0.15 1 rst rclear_mid rclearb}
         {p 1 0.15 1 rclearb vdda rclearn}
     }
-    set ntracks {vssa_t rclearn_n space_a replica_in_n replica_low_n space_b rst_n rclearb_n space_c space_d space_e space_f}
-    set ptracks {space_g space_h space_i space_j rst_p replica_in_p replica_low_p rclear_mid rclearn_p space_k rclearb_p vdda_t}
-    stripe $name $nfets $pfets $ntracks $ptracks {vssa_t rclearn_n rclearb_p vdda_t} {} $width 1000 $reach {{4.1}} {} $height
+    set ntracks {rclearn_n replica_in_n replica_low_n rst_n rclearb_n}
+    set ptracks {rst_p replica_in_p replica_low_p rclear_mid rclearn_p rclearb_p}
+    set rows {{rclearn n 334 metal4} {rclearb p 334 metal3}}
+    set block [stripe $name $nfets $pfets $ntracks $ptracks {rclearn rclearb} {} $width 1000 $reach {{4.1}} {} $height $rows]
+
+    # CHANNEL TO ROW TRACKS
+    set ty [dict get $block tracks]
+    load $name
+    foreach {from to x} {rclearn_n rclearn 680 rclearb_p rclearb 800} {
+        set y1 [dict get $ty $from]
+        set y2 [dict get $ty $to]
+        rect metal2 [expr {$x - 26}] $y1 [expr {$x + 26}] $y2
+        rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] 1000 [expr {$y1 + 38}]
+        via via2 $x $y1
+        via via2 $x $y2
+        if {$to eq "rclearn"} {
+            via via3 $x $y2
+            box1 metal3 $x $y2 100 100
+        }
+    }
+    save $name
+    return $block
 }
 
 # ARRAY
@@ -518,7 +584,7 @@ set nets {
 set offset 400
 
 proc draw_array {} {
-    global order nets offset
+    global order nets offset rail
     set probe [unit da_unit_probe 2.8 0 main 0]
     set width [dict get $probe width]
     if {$width % 2} { incr width }
@@ -603,7 +669,7 @@ proc draw_array {} {
     }
 
     # BIAS
-    set columns {vssa_t vdda_t vbn vbp clearn clearb}
+    set columns {vssa vdda vbn vbp clearn clearb}
     set column_x [dict create]
     set i 0
     foreach net $columns {
@@ -613,30 +679,45 @@ proc draw_array {} {
     set bias_x [expr {-300 - $i * 160 - 2000}]
     set reach [dict create]
     dict for {net x} $column_x {
-        set track [expr {$net in {vssa_t vdda_t} ? $net : "${net}_p"}]
+        set track [expr {$net in {vssa vdda} ? "${net}_t" : "${net}_p"}]
         dict lappend reach $track [expr {$x - $bias_x}]
     }
     set replica_x [expr {([llength $order] / 2 - 1) * $width + 200}]
     dict lappend reach replica_in_p [expr {$replica_x - $bias_x}]
     set end [expr {$slots * $width}]
-    set feed_x [dict create replica_in_p [expr {$end + 1000}] rst_p [expr {$end + 1160}]]
+    set rclear_width [expr {$shift + 1000}]
+    set feed_x [dict create replica_in_p [expr {$end + $rclear_width + 200}] rst_p [expr {$end + $rclear_width + 360}]]
     dict for {track x} $feed_x { dict lappend reach $track [expr {$x - $bias_x}] }
     set bias [bias_block da_bias $reach]
     load delay_array
     set bias_y [expr {-[dict get $bias height] - 200}]
     place da_bias $bias_x $bias_y
     set bias_ty [dict get $bias tracks]
+    # The rails and the metal4 row tracks are reached through a via at the dummy's outer end, the
+    # metal3 row tracks by running on to them.
     dict for {net x} $column_x {
-        set track [expr {$net in {vssa_t vdda_t} ? $net : "${net}_p"}]
+        set track [expr {$net in {vssa vdda} ? "${net}_t" : "${net}_p"}]
         set yb [expr {$bias_y + [dict get $bias_ty $track]}]
-        set y0 [dict get $ty $net]
+        switch $net {
+            vssa { set y0 [expr {$rail / 2}]; set landing via2 }
+            vdda { set y0 [expr {$height - $rail / 2}]; set landing via2 }
+            vbn - clearn { set y0 [dict get $ty $net]; set landing via3 }
+            default { set y0 [dict get $ty $net]; set landing "" }
+        }
         set y1 [expr {$top - $y0}]
-        rect metal4 [expr {$x - 38}] $yb [expr {$x + 38}] $y1
+        rect metal4 [expr {$x - 38}] [expr {min($yb, $y0)}] [expr {$x + 38}] $y1
         via via3 $x $yb
         via via3 $x $y0
         via via3 $x $y1
-        rect metal3 [expr {$x - 38}] [expr {$y0 - 38}] 0 [expr {$y0 + 38}]
-        rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] [expr {$width + $half}] [expr {$y1 + 38}]
+        if {$landing eq ""} {
+            rect metal3 [expr {$x - 38}] [expr {$y0 - 38}] 0 [expr {$y0 + 38}]
+            rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] [expr {$width + $half}] [expr {$y1 + 38}]
+        } else {
+            rect metal3 [expr {$x - 38}] [expr {$y0 - 38}] 138 [expr {$y0 + 38}]
+            rect metal3 [expr {$x - 38}] [expr {$y1 - 38}] [expr {$shift + 138}] [expr {$y1 + 38}]
+            via $landing 100 $y0
+            via $landing [expr {$shift + 100}] $y1
+        }
     }
 
     # REPLICA CLEAR
@@ -645,12 +726,12 @@ proc draw_array {} {
     set up_x [expr {$end + $shift + 400}]
     set rreach [dict create]
     dict for {track x} $feed_x { dict lappend rreach $track [expr {$x - $end}] }
-    set rclear [rclear_block da_rclear [expr {$shift + 1000}] $height $rreach]
+    set rclear [rclear_block da_rclear $rclear_width $height $rreach]
     load delay_array
     place da_rclear $end 0
     set rty [dict get $rclear tracks]
-    foreach {net track} {vssa_t vssa_t rclearn rclearn_n rclearb rclearb_p vdda_t vdda_t} {
-        if {[dict get $rty $track] != [dict get $ty $net]} { error "replica clear block: $net off its track" }
+    foreach net {rclearn rclearb} {
+        if {[dict get $rty $net] != [dict get $ty $net]} { error "replica clear block: $net off its track" }
     }
     dict for {track x} $feed_x {
         set yb [expr {$bias_y + [dict get $bias_ty $track]}]
@@ -659,20 +740,30 @@ proc draw_array {} {
         via via3 $x $yb
         via via3 $x $y0
     }
-    set i 0
-    foreach net {rclearn rclearb} {
-        set x [expr {$up_x + $i * 160}]
-        set y0 [dict get $ty $net]
-        set y1 [expr {$top - $y0}]
-        rect metal4 [expr {$x - 38}] $y0 [expr {$x + 38}] $y1
-        via via3 $x $y0
-        via via3 $x $y1
-        rect metal3 [expr {$end + $shift - 200}] [expr {$y1 - 38}] [expr {$x + 38}] [expr {$y1 + 38}]
-        incr i
-    }
+    set y0 [dict get $ty rclearn]
+    set y1 [expr {$top - $y0}]
+    rect metal4 [expr {$up_x - 38}] $y0 [expr {$up_x + 38}] $y1
+    rect metal4 [expr {$end + $shift - 200}] [expr {$y1 - 38}] [expr {$up_x + 38}] [expr {$y1 + 38}]
+    set x [expr {$up_x + 160}]
+    set y0 [dict get $ty rclearb]
+    set y1 [expr {$top - $y0}]
+    rect metal4 [expr {$x - 38}] $y0 [expr {$x + 38}] $y1
+    via via3 $x $y0
+    via via3 $x $y1
+    rect metal3 [expr {$end + $shift - 200}] [expr {$y1 - 38}] [expr {$x + 38}] [expr {$y1 + 38}]
 
+    # REPLICA INPUT
+    # It hops over the metal4 row tracks of the lower row on metal5.
     set yb [expr {$bias_y + [dict get $bias_ty replica_in_p]}]
-    rect metal4 [expr {$replica_x - 38}] $yb [expr {$replica_x + 38}] $track_b
+    set hop [list -300 1000]
+    rect metal4 [expr {$replica_x - 38}] $yb [expr {$replica_x + 38}] [lindex $hop 0]
+    rect metal5 [expr {$replica_x - 180}] [lindex $hop 0] [expr {$replica_x + 180}] [lindex $hop 1]
+    foreach y $hop {
+        box1 metal4 $replica_x $y 300 300
+        box1 via4 $replica_x $y 240 240
+        box1 metal5 $replica_x $y 360 360
+    }
+    rect metal4 [expr {$replica_x - 38}] [lindex $hop 1] [expr {$replica_x + 38}] $track_b
     via via3 $replica_x $yb
     via via3 $replica_x $track_b
     set p20 [lindex [dict get $ends replica_in] 0 0]
