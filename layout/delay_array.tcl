@@ -490,7 +490,29 @@ proc unit {name cmid load clear width {reach {}} {caps {}} {rclear 0}} {
     }
     # The MIMs of a dummy are tied off through a vssa track in place of sn1.
     set ntracks [expr {$dummy ? [lreplace $unit_ntracks 0 0 vssa_t] : $unit_ntracks}]
-    stripe $name $nfets $pfets $ntracks $unit_ptracks $global $caps $width 400 $reach {{4.1}} {in middle out} 0 $unit_rows
+    set unit [stripe $name $nfets $pfets $ntracks $unit_ptracks $global $caps $width 400 $reach {{4.1}} {in middle out} 0 $unit_rows]
+
+    # SHIELDS
+    # Where the replica's clear tracks are absent, a rail track takes their place, because the clear
+    # edges kicked vbn and vbp through about 50 fF each and the bias drifted along a conversion.
+    if {!$rclear} {
+        set ty [dict get $unit tracks]
+        set width [dict get $unit width]
+        set height [dict get $unit height]
+        load $name
+        set y [dict get $ty rclearn]
+        rect metal4 200 [expr {$y - 38}] [expr {$width - 250}] [expr {$y + 38}]
+        via via3 250 $y
+        box1 metal3 250 $y 100 100
+        via via2 250 $y
+        rect metal2 224 [expr {$y - 50}] 276 48
+        set y [dict get $ty rclearb]
+        rect metal3 200 [expr {$y - 38}] [expr {$width - 250}] [expr {$y + 38}]
+        via via2 250 $y
+        rect metal2 224 $y 276 [expr {$height - 48}]
+        save $name
+    }
+    return $unit
 }
 
 # BIAS, CLAMPS AND CLEAR DRIVERS
