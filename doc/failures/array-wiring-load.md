@@ -80,4 +80,6 @@ The whole configuration on 98ab43e (`signoff run -j 2 signoff/delay_array.toml`,
 | slow_cold | 536 ps | 527 ps | 599 uA | 0.029 LSB |
 | fast_hot | 306 ps | 300 ps | 1001 uA | 0.019 LSB |
 
+The planted tap8 detour, which now adds 55 fF to a 15 fF tap, was caught at every corner (0.34, 0.37 and 0.33 LSB). Signoff holds the row open while the bench's neighbours are schematics.
+
 The shields cost current, because the slower clear edges lengthen the fight described in the note on clear devices fighting (726 uA against 654 uA at typical and 1001 uA against 821 uA at fast_hot without them). The unit delay is still 47% over the schematic's at typical. The replica is not yet interleaved with the main line.
