@@ -6,13 +6,16 @@ Alnar loop path at full scale, excess delay at its shortest code
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* CONTROL through kit buffers: blocks active, rst released at 4 ns, acquisition off
+* CONTROL through kit buffers: blocks active, rst released at 4 ns, then raised to clear the line
+* and released with acq on the falling edge before the trial, as the logic does
 vlow low_source 0 0
 rlow low_source low_a 500
 xbuffer_pd low_a 0 0 vddd vddd pd_a sky130_fd_sc_hd__buf_2
-xbuffer_acq low_a 0 0 vddd vddd acq sky130_fd_sc_hd__buf_2
+vacq acq_source 0 pwl(0 0 95n 0 95.1n {vddd} 115n {vddd} 115.1n 0)
+racq acq_source acq_a 500
+xbuffer_acq acq_a 0 0 vddd vddd acq sky130_fd_sc_hd__buf_2
 xbuffer_code low_a 0 0 vddd vddd code_low sky130_fd_sc_hd__buf_4
-vrst rst_source 0 pwl(0 {vddd} 4n {vddd} 4.1n 0)
+vrst rst_source 0 pwl(0 {vddd} 4n {vddd} 4.1n 0 85n 0 85.1n {vddd} 95n {vddd} 95.1n 0)
 rrst rst_source rst_a 500
 xbuffer_rst rst_a 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
 
@@ -24,6 +27,7 @@ xbuffer_clk clk_a 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 * RETURNING PULSE
 * r and f leave the excess delay together, as at a code of exactly u, 1 ns wide, at 20, 40 and
 * 60 ns. The first pass sets D = 16 from the reset code 0, so passes two and three are the loop's.
+* The clock edge at 105 ns then injects a trial pulse.
 vpass pass_source 0 pwl(0 0 20n 0 20.1n {vddd} 21.1n {vddd} 21.2n 0 40n 0 40.1n {vddd} 41.1n {vddd}
 + 41.2n 0 60n 0 60.1n {vddd} 61.1n {vddd} 61.2n 0)
 rpass_r pass_source pass_r 500
@@ -72,7 +76,7 @@ cw_ib_line ib_line 0 30f
 cw_ib_ed ib_ed 0 30f
 
 .option klu
-.tran 20p 85n
+.tran 20p 113n
 
 * PASSES TWO AND THREE
 * Each pass is timed from f entering the VTC to f leaving the sampler (the f path outside the
@@ -100,6 +104,17 @@ cw_ib_ed ib_ed 0 30f
 .meas tran phase_ns param='(phase3 - vtc3)*1e9'
 .meas tran sampler_ns param='(sampler3 - phase3)*1e9'
 .meas tran excess_ns param='(excess3 - sampler3)*1e9'
+
+* TRIAL PULSE
+* The trial's f is timed from the clock edge, a passed f from its arrival at the phase detector, which
+* the loop holds near the edge. trial_late_ns is how much longer the trial's path to the excess
+* delay is than the third pass's, and the search's code is that much short of the closed loop's.
+.meas tran clock_trial when v(clk)={vddd/2} rise=6
+.meas tran phase_trial when v(f_phase)={vdd/2} rise=4
+.meas tran sampler_trial when v(f_sampler)={vdd/2} rise=4
+.meas tran trial_phase_ns param='(phase_trial - clock_trial)*1e9'
+.meas tran trial_path_ns param='(sampler_trial - clock_trial)*1e9'
+.meas tran trial_late_ns param='trial_path_ns - phase_ns - sampler_ns'
 
 * EXCESS-DELAY INPUT AT FULL SCALE
 * r_sampler rises with the pulse and falls once the sampler has cleared, after f, so r_high_ns is

@@ -7,7 +7,8 @@ module alnar_ctrl #(
   parameter int KI = 1,                // integral step, fine codes
   parameter int KP = 2,                // proportional step, fine codes
   parameter int FEED_FORWARD = 5,      // fine codes per LSB of output code
-  parameter int SLOPE_GAIN = 1         // feed-forward repeats of the last change of the code
+  parameter int SLOPE_GAIN = 1,        // feed-forward repeats of the last change of the code
+  parameter int TRIAL_OFFSET = 9       // fine codes the closed loop needs beyond the searched one
 ) (
   input  logic        clk,
   input  logic        pd,
@@ -250,16 +251,19 @@ module alnar_ctrl #(
                    (int'(next.code) + SLOPE_GAIN * (int'(next.code) - int'(from.code)));
     decision = early ? 1 : (slow ? -1 : 0);
 
+    // The injected trial pulse reaches the sampler with r and waits there for go, and leaves the
+    // phase detector later after the clock edge than a passed f. The first pass that takes the
+    // code after close is a passed pulse, so it already takes TRIAL_OFFSET codes more.
     case (from.stage)
       2'd0: begin
         next.stage = 2'd1;
-        next.integral = searched;
-        next.fine = searched;
+        next.integral = clamp_fine(int'(searched) + TRIAL_OFFSET);
+        next.fine = next.integral;
       end
       2'd1: begin
         next.stage = 2'd2;
-        next.integral = clamp_fine(int'(searched) + FEED_FORWARD * int'(next.code));
-        next.fine = searched;
+        next.integral = clamp_fine(int'(searched) + TRIAL_OFFSET + FEED_FORWARD * int'(next.code));
+        next.fine = clamp_fine(int'(searched) + TRIAL_OFFSET);
       end
       default: begin
         integral = int'(from.integral) + KI * decision;

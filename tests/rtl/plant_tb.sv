@@ -18,6 +18,8 @@ module plant_tb;
   localparam real DONE_GATES = 1.5;    // r from the phase detector to done, beyond the DTC units
   localparam real RELAUNCH = 1.37;     // done to r leaving the sampler
   localparam real DECISION = 0.4;      // f at the phase detector to lead and lag
+  localparam real TRIAL_LATE = 0.52;   // injected f, clock edge to the sampler's output, beyond a passed f
+  localparam real TRIAL_WIDTH = 0.2;   // width of the injected pulse at the sampler's output
 
   real delta;                          // ns
 
@@ -161,6 +163,13 @@ module plant_tb;
       if (w3 > 17) w3 = 17;
     end else sample = int'($floor(w3));
     f_sampler = r_sampler + w3 * delta * 1000.0;
+
+    // The injected pulse leaves the phase detector later than a passed one, and its f waits for
+    // the sampler's go latch.
+    if (injected) begin
+      f_sampler = f_sampler + step_scale * TRIAL_LATE * 1000.0;
+      r_sampler = r_sampler + step_scale * (TRIAL_LATE - TRIAL_WIDTH) * 1000.0;
+    end
 
     wait_until(t_done);
     if (mine != generation) return;
