@@ -12,6 +12,7 @@ Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is t
 | KP | 2 | proportional step, fine codes |
 | FEED_FORWARD | 5 | fine codes an LSB of output code |
 | SLOPE_GAIN | 1 | repeats of the code's last change |
+| TRIAL_OFFSET | 9 | fine codes added to the searched code at close |
 | BIAS_WAIT | 32 | cycles from pd release to the first trial |
 | VALID_WAIT | 16 | closed-loop cycles before valid |
 
@@ -47,7 +48,7 @@ Because done and lag are both tied to the pulse, the decision seen at done(k) is
 
 ## Close and restart
 
-The feed-forward is zero during acquisition, because each trial pulse already carries the input through the VTC. The search ends by injecting one more pulse with the searched code and leaving it circulating. At the first toggle of done after close, therm still holds the injected pulse's empty code, so the code stays at the searched one. At the second toggle therm holds the first returned code d1, and the integral is loaded with the searched code plus FF d1, so the driven code is still the searched one. Every restart goes through the same search and close, so no code held from before is ever used.
+The feed-forward is zero during acquisition, because each trial pulse already carries the input through the VTC. The search ends by injecting one more pulse with the searched code and leaving it circulating. At the first toggle of done after close, therm still holds the injected pulse's empty code, and the integral and the driven code are loaded with the searched code plus TRIAL_OFFSET. At the second toggle therm holds the first returned code d1, and the integral is loaded with that sum plus FF d1, so the driven code stays the same. The injected pulse itself carries the searched code, and every pass after it is a passed pulse, which needs the longer code (see Acquisition trial). Every restart goes through the same search and close, so no code held from before is ever used.
 
 ## Lock monitor
 
@@ -95,6 +96,8 @@ Each trial injects one pulse and judges it against the first clock edge after th
 | JUDGE | rst high clears the pulse; the trial bit is kept only when the trial is not late |
 
 A trial is late when done has not toggled again, when lag is set, or when the sampler has written no code (therm1 low) and lead is not set. The last rule is needed because done toggles up to (u - 2) Delta before the returning f edge, and lag follows that edge, so a pulse arriving within about 0.7 ns before the judging edge would otherwise pass as on time. Below 1 LSB it moves the searched code to the early side of the window, which tracking removes.
+
+The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 7.4 to 10.4 fine steps over the corners. Both parts are gate delays, which scale with the fine step over corners, so a fixed TRIAL_OFFSET removes the difference to within about 1.6 steps (failure note "Lock lost after close at slow_cold and fast_hot").
 
 The search takes the coarse bits first with the fine code at 128, then the eight fine bits, in 12 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 89 cycles (1.78 us) after pd falls, so a restart does not fit in 2 us.
 

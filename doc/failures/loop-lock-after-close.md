@@ -4,6 +4,56 @@ With the feed-forward logic and the swapped excess-delay chains in the whole cir
 
 The f arrival at the phase detector, read from the bench's edges record, shows why at fast_hot: it starts within 0.2 ns of the clock edge at close, drifts early by about 0.4 ns a cycle to -3.9 ns within 15 cycles, stays there for about 10 cycles while the integral catches up one fine step a cycle, and then swings between -1.9 and +2.6 ns before the monitor restarts. At slow_cold it reaches -9.9 ns before the restart.
 
-Two causes add up. The searched code is not the closed loop's, because the injected trial pulse has zero width and leaves the sampler on its early-f path (design review F10), which is a different path from a real pulse's replica path. And the fine step was 21 ps at fast_hot on that cut, against the 42 ps that five steps an LSB assume, so the integral recovered a 19-step frequency error at half the planned rate.
+Two causes were named. The searched code is not the closed loop's, because the injected trial pulse has zero width (design review F10). And the fine step was 21 ps at fast_hot on that cut, against the 42 ps that five steps an LSB assume, so the integral recovered the frequency error at half the planned rate.
 
-Open. The fine loads have since been resized (the unit delay over the fine step is now 5.42, 4.15 and 6.61 at the three corners), and the trial's f path still has to be made the closed loop's.
+## Where the trial's path differs
+
+We drove the phase detector's inputs with pulses of known width, f on the clock edge, and compared them with a trial injected by the clock edge (a diagnostic deck: bias, phase detector, line, sampler and excess delay at its shortest code, the deck's kit buffers and wire loads as in loop_path, ngspice on the sign-off header of each corner, circuits of 6e48169, outside CI). Each pulse found the flops cleared (D = 0), as a trial does. Times are from f at the phase detector's input (or the clock edge, for the trial) to f leaving the sampler:
+
+| Pulse | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| passed, width 2 ns | 3.47 ns | 5.20 ns | 2.69 ns |
+| passed, width 500 ps | 3.46 ns | 5.22 ns | 2.69 ns |
+| passed, width 250 ps | 3.56 ns | 5.42 ns | 2.71 ns |
+| passed, width 100 ps | 3.71 ns | 5.57 ns | 2.84 ns |
+| passed, width 0 | 3.81 ns | 5.68 ns | 2.94 ns |
+| injected trial, from the clock edge | 3.96 ns | not run | 3.07 ns |
+| of which clock edge to f out of the phase detector | 0.373 ns | 0.629 ns | 0.294 ns |
+| passed f, in to out of the phase detector | 0.220 ns | 0.394 ns | 0.172 ns |
+
+The slow_cold passes came from a first run whose width-0 pass was the first one after power-up, and whose trial failed to inject. The phase detector's figures at slow_cold are from the run of the rejected output stage below, which does not touch them.
+
+Two parts add up, and both are gate delays:
+
+- The sampler sets its f latch (fseen) only while go is high, and go rises four gates after r. An f that comes with r, as the trial's does, waits for go, which costs 340, 480 and 250 ps. A passed f that trails r by 0.5 ns or more does not wait. The same deck with the sampler's nodes measured at typical shows this: for width 0, go rose 0.59 ns after r and fseen 0.84 ns after f, against 0.50 ns from f to fseen for a pulse 1 ns wide. From fseen on, both took the same time (2.21 ns to the replica's end, 0.09 ns on to take, 0.67 ns on to f_out), and take followed the replica's end in both, so the early-f gating on the relaunch is not involved.
+- The injected pulse leaves the phase detector 150, 235 and 120 ps later after the clock edge than a passed f after its own arrival, because it goes through the clock gate and the inj nor before the output nands.
+
+loop_path now injects a trial after its three passes and prints trial_late_ns, the trial's path less the third pass's (`signoff sim signoff/alnar.toml loop_path --corner typical,slow_cold,fast_hot -j 1` on fb687d7, outside CI):
+
+| Corner | trial_late_ns | Fine step | In fine steps | Less the lag edge, plus half a step |
+|---|---|---|---|---|
+| typical | 0.492 | 47.9 ps | 10.3 | 9.0 |
+| slow_cold | 0.720 | 84.3 ps | 8.5 | 7.4 |
+| fast_hot | 0.379 | 32.1 ps | 11.8 | 10.4 |
+
+The search keeps the longest code whose return does not lag, so its f returns between the lag edge (+87, +137 and +62 ps, from the sweep in the failure note "Phase-detector window too wide at slow_cold") and one fine step before it. The closed loop on the searched code then runs short by trial_late_ns less that arrival, which is the last column. In fine steps it is nearly the same at every corner, because gate delays and the fine step scale alike over corners (1.5 and 0.75 against 1.76 and 0.67), while the unit delay over the fine step spreads from 4.15 to 6.61.
+
+## Attempt: f_out without waiting for r_out
+
+We first took the early-f path for the cause and let f_out follow take alone, with r_out raised by either r's relaunch or take (two aoi21 gates in place of the two output nors), so that an early f could not leave before r. In the same deck the trial's path stayed long: width 0 against width 1 ns took 3.93 against 3.56 ns at typical and 5.84 against 5.32 ns at slow_cold, and the new gates slowed every pulse by 90 to 130 ps. This change is not kept, because f_out was never waiting for r_out in these passes.
+
+## Attempt: the closed loop starts TRIAL_OFFSET codes beyond the search
+
+Making the trial's f path the closed loop's in the circuit would mean a trial whose r leads its f by at least the go wait. The phase detector has nothing earlier than the clock edge to launch r from, so the f would have to leave later by the same amount, and the trial would again be late by a gate chain. We kept the zero-width trial and moved the search's target instead: alnar_ctrl loads the integral and the first driven code after close with the searched code plus TRIAL_OFFSET = 9 fine codes (commit fb687d7). The first pass after close is already a passed pulse, so it takes the corrected code. The behavioural plant delays the injected f by 0.52 ns scaled with the corner, and `make test` passes as before (91 cases, 89 pass, 2 known misses).
+
+The residue is 0, +1.4 and -1.6 fine steps a cycle at typical, fast_hot and slow_cold (the loop runs short at fast_hot and long at slow_cold), which the integral should remove within two cycles.
+
+Results of the whole circuit (`signoff sim signoff/alnar.toml wakeup --corner CORNER -j 1` on fb687d7, outside CI):
+
+| Corner | t_valid_us | f_wander_ns | code_error_lsb | Valid held |
+|---|---|---|---|---|
+| slow_cold | WK_SLOW | | | |
+| fast_hot | WK_FAST | | | |
+| typical | WK_TYP | | | |
+
+A passed pulse narrower than the go wait is slowed the same way. In the closed loop the sampler's input width is the last code plus u plus e, so only inputs near 1 LSB with code 0 come close to it.
