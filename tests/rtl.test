@@ -6,11 +6,12 @@ set image [file join [temporaryDirectory] plant.vvp]
 exec iverilog -g2012 -o $image [file join $root rtl alnar_ctrl.sv] [file join $root tests rtl plant_tb.sv]
 
 # Corner scalings: excess-delay stages and line units, the f path outside the excess delay, and
-# Delta over a fine step.
+# Delta over a fine step. trial_late (ns) makes the injected f as many fine steps late, beyond the
+# lag edge, as loop_path's trial_late_ns does at each corner.
 array set corner {
-    typical   {+step_scale=1.0 +path_scale=1.0 +ratio=5.6}
-    slow_cold {+step_scale=1.67 +path_scale=1.71 +ratio=5.1}
-    fast_hot  {+step_scale=0.61 +path_scale=0.62 +ratio=5.4}
+    typical   {+step_scale=1.0 +path_scale=1.0 +ratio=5.6 +trial_late=0.52}
+    slow_cold {+step_scale=1.67 +path_scale=1.71 +ratio=5.1 +trial_late=0.68}
+    fast_hot  {+step_scale=0.61 +path_scale=0.62 +ratio=5.4 +trial_late=0.40}
 }
 
 # Cases that fail today. They run with -constraints knownMiss.

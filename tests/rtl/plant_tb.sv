@@ -7,6 +7,7 @@ module plant_tb;
   real path_scale = 1.0;               // f path outside the excess delay
   real ratio = 5.6;                    // Delta over a fine step
   real u_start = 8.0;                  // LSB
+  real trial_late = 0.52;              // ns the injected f leaves the sampler later than a passed f
   string scenario = "wake";
 
   // Typical timing, ns. The sampler's figures are from a copy of the loop_path deck at full scale;
@@ -18,7 +19,6 @@ module plant_tb;
   localparam real DONE_GATES = 1.5;    // r from the phase detector to done, beyond the DTC units
   localparam real RELAUNCH = 1.37;     // done to r leaving the sampler
   localparam real DECISION = 0.4;      // f at the phase detector to lead and lag
-  localparam real TRIAL_LATE = 0.52;   // injected f, clock edge to the sampler's output, beyond a passed f
   localparam real TRIAL_WIDTH = 0.2;   // width of the injected pulse at the sampler's output
 
   real delta;                          // ns
@@ -167,8 +167,8 @@ module plant_tb;
     // The injected pulse leaves the phase detector later than a passed one, and its f waits for
     // the sampler's go latch.
     if (injected) begin
-      f_sampler = f_sampler + step_scale * TRIAL_LATE * 1000.0;
-      r_sampler = r_sampler + step_scale * (TRIAL_LATE - TRIAL_WIDTH) * 1000.0;
+      f_sampler = f_sampler + trial_late * 1000.0;
+      r_sampler = r_sampler + (trial_late - step_scale * TRIAL_WIDTH) * 1000.0;
     end
 
     wait_until(t_done);
@@ -248,6 +248,7 @@ module plant_tb;
     if (!$value$plusargs("step_scale=%f", step_scale)) step_scale = 1.0;
     if (!$value$plusargs("path_scale=%f", path_scale)) path_scale = 1.0;
     if (!$value$plusargs("ratio=%f", ratio)) ratio = 5.6;
+    if (!$value$plusargs("trial_late=%f", trial_late)) trial_late = 0.52;
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "wake";
     if (!$value$plusargs("tone_hz=%f", hz)) hz = 1e6;
     delta = ratio * FINE_STEP * step_scale;
