@@ -103,7 +103,7 @@ The search takes the coarse bits first with the fine code at 128, then the eight
 
 ## Behavioural plant
 
-tests/rtl/plant_tb.sv runs alnar_ctrl against a loop whose blocks act on edge times: the DTC phase and done from the held code, r_sampler and f_sampler from the edge table above, each excess-delay chain taking the code at its own entry edge, and the VTC adding u Delta to the f path. It uses the f path measured by loop_path (6.2 ns at u = 0, typical) and assumes a shortest excess delay of 1 ns at typical, which the measured path needs at slow_cold. The corner scalings are 1.67 (stages, units, sampler gates), 1.71 (f path) and a Delta of 5.1 fine steps at slow_cold, and 0.61, 0.62 and 5.4 at fast_hot. `make test` runs it through tests/rtl.test:
+tests/rtl/plant_tb.sv runs alnar_ctrl against a loop whose blocks act on edge times: the DTC phase and done from the held code, r_sampler and f_sampler from the edge table above, each excess-delay chain taking the code at its own entry edge, and the VTC adding u Delta to the f path. It uses the f path measured by loop_path (6.2 ns at u = 0, typical) and assumes a shortest excess delay of 1 ns at typical, which the measured path needs at slow_cold. The corner scalings are 1.67 (stages, units, sampler gates), 1.71 (f path) and a Delta of 5.1 fine steps at slow_cold, and 0.61, 0.62 and 5.4 at fast_hot. An injected pulse's f leaves the sampler 0.52, 0.68 and 0.40 ns later than a passed one at typical, slow_cold and fast_hot, as many fine steps beyond the plant's lag edge as loop_path's trial_late_ns is beyond the phase detector's. `make test` runs it through tests/rtl.test:
 
 | Case | typical | slow_cold | fast_hot |
 |---|---|---|---|

@@ -44,7 +44,7 @@ We first took the early-f path for the cause and let f_out follow take alone, wi
 
 ## Attempt: the closed loop starts TRIAL_OFFSET codes beyond the search
 
-Making the trial's f path the closed loop's in the circuit would mean a trial whose r leads its f by at least the go wait. The phase detector has nothing earlier than the clock edge to launch r from, so the f would have to leave later by the same amount, and the trial would again be late by a gate chain. We kept the zero-width trial and moved the search's target instead: alnar_ctrl loads the integral and the first driven code after close with the searched code plus TRIAL_OFFSET = 9 fine codes (commit fb687d7). The first pass after close is already a passed pulse, so it takes the corrected code. The behavioural plant delays the injected f by 0.52 ns scaled with the corner, and `make test` passes as before (91 cases, 89 pass, 2 known misses).
+Making the trial's f path the closed loop's in the circuit would mean a trial whose r leads its f by at least the go wait. The phase detector has nothing earlier than the clock edge to launch r from, so the f would have to leave later by the same amount, and the trial would again be late by a gate chain. We kept the zero-width trial and moved the search's target instead: alnar_ctrl loads the integral and the first driven code after close with the searched code plus TRIAL_OFFSET = 9 fine codes (commit fb687d7). The first pass after close is already a passed pulse, so it takes the corrected code. The behavioural plant delays the injected f by 0.52, 0.68 and 0.40 ns at typical, slow_cold and fast_hot, so that it is as many fine steps late beyond its lag edge as in the transistors (commit 300a66c). `make test` passes as before (91 cases, 89 pass, 2 known misses), and a wake at 8 LSB holds with a peak arrival of 0.34, 0.64 and 0.19 ns.
 
 The residue is 0, +1.4 and -1.6 fine steps a cycle at typical, fast_hot and slow_cold (the loop runs short at fast_hot and long at slow_cold), which the integral should remove within two cycles.
 
