@@ -97,7 +97,7 @@ Each trial injects one pulse and judges it against the first clock edge after th
 
 A trial is late when done has not toggled again, when lag is set, or when the sampler has written no code (therm1 low) and lead is not set. The last rule is needed because done toggles up to (u - 2) Delta before the returning f edge, and lag follows that edge, so a pulse arriving within about 0.7 ns before the judging edge would otherwise pass as on time. Below 1 LSB it moves the searched code to the early side of the window, which tracking removes.
 
-The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 7.4 to 10.4 fine steps over the corners. Both parts are gate delays, which scale with the fine step over corners, so a fixed TRIAL_OFFSET removes the difference to within about 1.6 steps (failure note "Lock lost after close at slow_cold and fast_hot").
+The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 7.4 to 10.4 fine steps over the corners. Both parts are gate delays, which scale roughly with the fine step over corners, so TRIAL_OFFSET is one fixed number. In the whole circuit it was right at fast_hot but 5 steps too long at slow_cold, and lock is still lost at both corners (failure note "Lock lost after close at slow_cold and fast_hot").
 
 The search takes the coarse bits first with the fine code at 128, then the eight fine bits, in 12 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 89 cycles (1.78 us) after pd falls, so a restart does not fit in 2 us.
 

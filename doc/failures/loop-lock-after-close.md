@@ -48,12 +48,29 @@ Making the trial's f path the closed loop's in the circuit would mean a trial wh
 
 The residue is 0, +1.4 and -1.6 fine steps a cycle at typical, fast_hot and slow_cold (the loop runs short at fast_hot and long at slow_cold), which the integral should remove within two cycles.
 
-Results of the whole circuit (`signoff sim signoff/alnar.toml wakeup --corner CORNER -j 1` on fb687d7, outside CI):
+Results of the whole circuit (`signoff sim signoff/alnar.toml wakeup --corner CORNER -j 1` on fb687d7, outside CI). At slow_cold and fast_hot the post script failed with "valid never rises to stay", so it printed no figure:
 
 | Corner | t_valid_us | f_wander_ns | code_error_lsb | Valid held |
 |---|---|---|---|---|
-| slow_cold | WK_SLOW | | | |
-| fast_hot | WK_FAST | | | |
+| slow_cold | none | none | none | never rose |
+| fast_hot | none (valid rose 1.78 us after release) | none | none | 6 cycles |
 | typical | WK_TYP | | | |
 
-A passed pulse narrower than the go wait is slowed the same way. In the closed loop the sampler's input width is the last code plus u plus e, so only inputs near 1 LSB with code 0 come close to it.
+The arrivals, read from the edges records (f at the VTC's output against the clock at the phase detector), were:
+
+| Pass after the close pulse's return | slow_cold, period less 20 ns | fast_hot, period less 20 ns |
+|---|---|---|
+| first (searched code plus 9) | +0.44 ns | -0.07 ns |
+| second (same code) | +0.43 ns | +0.01 ns |
+| third (first code with the feed-forward) | -2.63 ns, code 12 | -0.76 ns |
+| later | +1.92 ns, then -5.67 ns and the pulse is lost | swings between -1.9 and +0.2 ns, then -1.29 ns with code 12, and the pulse is lost after valid had been high for 6 cycles |
+
+At fast_hot the first two passed pulses, which carry the corrected code alone, arrive within 0.07 ns of the period, so TRIAL_OFFSET is right there. At slow_cold the same two run 0.44 ns long, or 5.2 fine steps, so the trial there is only about 3.8 steps late in the whole circuit, against the 7.4 that loop_path predicts. Taken in ns, the lateness found in the whole circuit is about 0.3 to 0.45 ns at all three corners (this run, and the drifts of the first cut and of design review F10), while loop_path gives 0.38 to 0.72 ns. The difference at slow_cold is not explained. One candidate is the edge of f from the VTC, which is slower than the kit buffer that drives the phase detector in loop_path and in the diagnostic deck.
+
+Both corners then lose the pulse after codes far from the input (12, and 6 at fast_hot, for an input of 8 LSB). These follow the first changes of the excess-delay code after close: with TRIAL_OFFSET the first one comes at the first toggle, and the feed-forward's first step follows two passes later. A code changed between the entries of r and f makes the pulse wider or narrower by the change, and the fast_hot setup margin of the code is already below 1 ns in the plant (a known miss). We have not confirmed this, because the bench saves only f at the VTC and the clock.
+
+Open. TRIAL_OFFSET does not restore lock at either corner. The next steps are:
+
+- a copy of the wakeup deck at slow_cold that saves r and f at the sampler's output, done and the code bits, to time the first code changes after close against the chains' entries
+- the trial's lateness measured in the whole circuit at each corner, from the first passes after close, before it is trusted in fine steps
+- the go wait itself taken out of the trial, for example a set of the f latch that a trial's f does not have to wait for, so that only the phase detector's part (0.12 to 0.24 ns) is left
