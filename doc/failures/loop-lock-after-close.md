@@ -54,7 +54,7 @@ Results of the whole circuit (`signoff sim signoff/alnar.toml wakeup --corner CO
 |---|---|---|---|---|
 | slow_cold | none | none | none | never rose |
 | fast_hot | none (valid rose 1.78 us after release) | none | none | 6 cycles |
-| typical | WK_TYP | | | |
+| typical | 1.78 | 0.81 | 0.37 | yes, settled code 7.625 |
 
 The arrivals, read from the edges records (f at the VTC's output against the clock at the phase detector), were:
 
@@ -65,7 +65,7 @@ The arrivals, read from the edges records (f at the VTC's output against the clo
 | third (first code with the feed-forward) | -2.63 ns, code 12 | -0.76 ns |
 | later | +1.92 ns, then -5.67 ns and the pulse is lost | swings between -1.9 and +0.2 ns, then -1.29 ns with code 12, and the pulse is lost after valid had been high for 6 cycles |
 
-At fast_hot the first two passed pulses, which carry the corrected code alone, arrive within 0.07 ns of the period, so TRIAL_OFFSET is right there. At slow_cold the same two run 0.44 ns long, or 5.2 fine steps, so the trial there is only about 3.8 steps late in the whole circuit, against the 7.4 that loop_path predicts. Taken in ns, the lateness found in the whole circuit is about 0.3 to 0.45 ns at all three corners (this run, and the drifts of the first cut and of design review F10), while loop_path gives 0.38 to 0.72 ns. The difference at slow_cold is not explained. One candidate is the edge of f from the VTC, which is slower than the kit buffer that drives the phase detector in loop_path and in the diagnostic deck.
+At typical the first two passes ran -0.36 and -0.15 ns, and the loop held, with f_wander 0.81 ns against 1.54 ns in the CI run of dc93c28. At fast_hot the first two passed pulses, which carry the corrected code alone, arrive within 0.07 ns of the period, so TRIAL_OFFSET is right there. At slow_cold the same two run 0.44 ns long, or 5.2 fine steps, so the trial there is only about 3.8 steps late in the whole circuit, against the 7.4 that loop_path predicts. Taken in ns, the lateness found in the whole circuit is about 0.3 to 0.45 ns at all three corners (this run, and the drifts of the first cut and of design review F10), while loop_path gives 0.38 to 0.72 ns. The difference at slow_cold is not explained. One candidate is the edge of f from the VTC, which is slower than the kit buffer that drives the phase detector in loop_path and in the diagnostic deck.
 
 Both corners then lose the pulse after codes far from the input (12, and 6 at fast_hot, for an input of 8 LSB). We repeated the slow_cold run to 1.95 us with the sampler's outputs, the excess delay's outputs, done and the fine code at the excess delay's inputs saved (a copy of the wakeup deck on fb687d7, outside CI; the arrivals matched the first run to 1 ps). The search ended on fine 64. At the first counted toggle of done the code at the excess delay's inputs moved to 73, 1.39 ns after done and 1.11 ns before r entered. f of that pass took 7.18 ns through the excess delay, as both edges did on code 73 in the next pass (7.14 and 7.16 ns), but r took 6.14 ns, as on code 64 in the pass before (6.08 ns). The pulse therefore left 1.04 ns wider, the sampler read code 12, and the feed-forward drove the code to 30 two passes later. So the chain that took r captured the old code although the new one had been at its inputs for 1.11 ns, and the capture margin that the edge plan counts from r's entry is not the one that holds. Where the chain's code is taken is not found yet. The same capture would also spoil later code changes by the size of the change, which may be where the codes of 6 to 9 at fast_hot come from.
 
