@@ -12,8 +12,8 @@ xload_ramp ib_ramp ib_ramp vdda_bias vdda_bias sky130_fd_pr__pfet_01v8_lvt w=2 l
 xload_ed ib_ed ib_ed vdda_bias vdda_bias sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STIMULUS
-* Three passes 25 ns apart. clear is released 0.5 ns before each edge and returns with its fall,
-* as in the sampler, and the third pass is measured. Each pass lasts 18 ns, so that a line slowed
+* Two passes 25 ns apart. clear is released 0.5 ns before each edge and returns with its fall,
+* as in the sampler, and the second pass is measured. Each pass lasts 18 ns, so that a line slowed
 * by a mismatch draw of the bias still reaches tap16 within it.
 vin in_src 0 pulse(0 {vddd} 2n 100p 100p 17.9n 25n)
 rin in_src in_a 500
@@ -56,17 +56,17 @@ xload_end line_end vdda 0 tap_load
 xload_replica replica_out vdda 0 tap_load
 
 .option klu
-.tran 20p 77n
+.tran 20p 52n
 
 .control
 run
 let half = vdd_c / 2
 let tap = 0
 while tap <= 16
-  meas tran tap_d$&tap trig v(line_in) val=$&half rise=3 targ v(tap$&tap) val=$&half rise=3
+  meas tran tap_d$&tap trig v(line_in) val=$&half rise=2 targ v(tap$&tap) val=$&half rise=2
   let tap = tap + 1
 end
-meas tran line16 trig v(tap0) val=$&half rise=3 targ v(tap16) val=$&half rise=3
+meas tran line16 trig v(tap0) val=$&half rise=2 targ v(tap16) val=$&half rise=2
 let delta_ps = line16 / 16 * 1e12
 echo "delta_ps = $&delta_ps"
 quit
