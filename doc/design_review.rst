@@ -172,9 +172,10 @@ README.
        minimum-length logic on vdda leaks.
      - serious
      - Every local bias net clamped by pd_a, logic on vdda with high-Vt pfets and long nfets.
-     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: unmet,
-       2.57 uA in the CI run of dc93c28 (2.16 uA before the excess delay's second latch bank and
-       swap logic, 4.05 uA in the first circuit).
+     - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: met,
+       1.125 uA with hvt sleep headers on the sampler's timing gates and on the excess delay's
+       output drivers (signoff sim on b439171, outside CI; 2.57 uA in the CI run of dc93c28,
+       4.05 uA in the first circuit, doc/failures/pd-logic-leakage.md).
    * - F5
      - A -6 dBFS tone above about 400 kHz outruns the fine tracking, and 7 fine bits cannot hold
        the input swing plus the search's spread.
@@ -229,10 +230,13 @@ README.
      - serious
      - The trial pulse takes the closed loop's f path; the recurrence checked against the
        transistors.
-     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: unmet, 1.54 ns
-       at typical in the CI run of dc93c28; at slow_cold and fast_hot valid drops again after close,
-       with the arrival drifting by about 0.4 ns a cycle (doc/failures/loop-lock-after-close.md).
-       The trial still leaves the sampler on its early-f path.
+     - Row f_wander (bench wakeup, largest f arrival after valid) at every corner: unmet. The
+       trial's f is late because it waits for the sampler's go latch and leaves the phase detector
+       through the clock gate (loop_path trial_late_ns 0.49, 0.72 and 0.38 ns), not because of the
+       early-f path. The logic therefore starts the closed loop TRIAL_OFFSET = 9 fine codes beyond
+       the searched code: f_wander at typical fell from 1.54 ns (CI run of dc93c28) to 0.81 ns
+       (signoff sim on fb687d7, outside CI). At slow_cold and fast_hot valid still drops after
+       close (doc/failures/loop-lock-after-close.md).
    * - G1
      - The feed-forward starts 5u fine steps off after every search unless the integral is loaded
        with the searched code plus the feed-forward of the first returned code.
@@ -272,4 +276,7 @@ README.
        are 5.574 and 5.579 ns wide for 5.600 ns in, with r_out first (typical 5.599 and 5.600 ns,
        fast_hot 5.590 and 5.606 ns). The delay at u = 16 less the widest pulse and the clear is therefore not needed
        for a correct capture. From loop_path at slow_cold that margin would be -3.5 ns (20 ns less
-       fpath_ns 16.4 ns less r_high_ns 7.2 ns).
+       fpath_ns 16.4 ns less r_high_ns 7.2 ns). The swap toggle's master had no reset, so the
+       first pass after rst took either chain; it is now reset with the slave. Open: in the whole
+       circuit at slow_cold the chain that took r kept the old code after a code change that
+       the chain taking f took (ed_code_capture in signoff/pending).

@@ -32,10 +32,25 @@ The wakeup bench simulates 2.94 us and each agreement run 2.7 us. In the CI run 
 
 ## Disturbance runs
 
-The make targets below run the whole circuit through a disturbance at typical, slow_cold and fast_hot, three runs side by side. They were written with the benches in benches/disturbances/ but have not been run yet: each run costs about two hours of CPU, and the loop's tracking and excess-delay repairs that these runs are meant to check are not built yet.
+The make targets below run the whole circuit through a disturbance at typical, slow_cold and fast_hot, three runs side by side. Each run simulates 4 to 4.8 us and costs about an hour of CPU. Because the loop does not yet hold lock after close at slow_cold and fast_hot (doc/failures/loop-lock-after-close.md), only the typical runs of overrange and lostedge have been made so far, with `signoff sim benches/disturbances.toml overrange lostedge --corner typical -j 2` on the circuits and logic of 6e48169, with the decks of a4b4157, which take reltol 2e-3 as the wakeup deck does (outside CI). pdmid has not been run.
 
-| Target | Disturbance | Result |
+| Target | Disturbance | Result at typical |
 |---|---|---|
-| make overrange | mid-scale, 10% over range, mid-scale, 10% below vref, mid-scale | not run |
-| make lostedge | one f edge shorted on its way from the VTC to the phase detector | not run |
+| make overrange | mid-scale, 10% over range, mid-scale, 10% below vref, mid-scale | clamps and holds valid over range; valid drops on the return to mid-scale, and the record ends before it returns |
+| make lostedge | one f edge shorted on its way from the VTC to the phase detector | valid stays high; one code of 12 and one of 9 for an 8 LSB input; the edge is delayed rather than lost |
 | make pdmid | pd asserted mid-conversion for 200 ns and released | not run |
+
+### Over range at typical
+
+The loop wakes at mid-scale and holds valid from 2.08 us, with codes of 7 and 8 (mean 7.8 for 8 LSB). When the input steps to 17.6 LSB at 2.42 us, the code goes to 16 within two cycles and valid stays high for the whole 380 ns over range, as the clamps intend.
+
+The return to mid-scale at 2.82 us is where it fails. valid drops 40 ns later, and the logic searches again, so the code output holds 7 through the under-range phase (3.22 to 3.62 us), which is therefore not converted at all. Conversions resume at 3.66 us with code 8, but the record ends at 4.0 us with valid still low, 1.12 us after the drop, against the 1.08 us (38 + 16 cycles) that one restart should take. Two things are open:
+
+- The exit from over range drops lock. The feed-forward acts two passes late (design review G3), and a step from 17.6 to 8 LSB leaves about 2 x 9.6 LSB uncorrected, which the monitor counts as missing toggles. The plan accepts a restart after an over-range hold, but then the next disturbance can arrive during the search, as the under-range phase did here.
+- The record is too short to show valid coming back. The next run needs a longer mid-scale phase after the over-range exit, and an under-range phase entered from a locked loop.
+
+### Lost edge at typical
+
+The loop holds valid from 2.08 us with codes of 7 and 8. The bench shorts f at the VTC's output for 3 ns around the clock edge at 2.505 us. valid never drops (the bench's t_valid_lost finds no falling edge), and the codes read 12 at 2.54 us and 9 at 2.58 us before the loop returns to 7 and 8.
+
+The short ends while the VTC's f output is still high, so f reaches the phase detector about 1.5 ns late instead of not at all. The run therefore shows a late edge absorbed within three cycles, not a lost one, and the lock monitor's response to a missing done toggle is still untested on transistors. The short must last until the VTC is cleared for the next conversion to remove the edge.
