@@ -43,15 +43,17 @@ README.
        stalls the sequencer.
      - serious
      - Clamps in tdc_sampler: late f released from the line's end, early f releases r.
-     - Row dtc_clamps (bench dtc_tdc) at every corner: no wrong outcome; whole-loop overload run
-       (make overrange) not yet run.
+     - Row dtc_clamps (bench dtc_tdc) at every corner: no wrong outcome. Whole-loop overload run
+       (make overrange) at typical only: code 16 with valid held over range, but valid drops on
+       the return to mid-scale and the record ends before it returns (doc/disturbances.md).
    * - R5
      - A lost or extra pulse is never detected and valid stays high with frozen codes.
      - serious
      - done toggle, extra-edge flag, lock monitor, rst into every analog block, select switched only
        while its inputs are low.
-     - Row pd_extra (bench pd_window): met at every corner; lost-edge run (make lostedge) not
-       yet run.
+     - Row pd_extra (bench pd_window): met at every corner. The lost-edge run (make lostedge) at
+       typical delays f by about 1.5 ns instead of removing it; valid stays high and two codes are
+       off, so a really missing edge is still untested (doc/disturbances.md).
    * - R6
      - Wake-up starts from the pulse in flight at power-down.
      - serious
