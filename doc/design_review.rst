@@ -175,9 +175,9 @@ README.
      - serious
      - Every local bias net clamped by pd_a, logic on vdda with high-Vt pfets and long nfets.
      - Row pd_current (bench powerdown) at fast_hot, per-block leakage from bench leakage: met,
-       1.125 uA with hvt sleep headers on the sampler's timing gates and on the excess delay's
-       output drivers (signoff sim on b439171, outside CI; 2.57 uA in the CI run of dc93c28,
-       4.05 uA in the first circuit, doc/failures/pd-logic-leakage.md).
+       1.13 uA in the CI run of 3507cca, with hvt sleep headers on the sampler's timing gates and
+       on the excess delay's output drivers (2.57 uA in the CI run of dc93c28, 4.05 uA in the
+       first circuit, doc/failures/pd-logic-leakage.md).
    * - F5
      - A -6 dBFS tone above about 400 kHz outruns the fine tracking, and 7 fine bits cannot hold
        the input swing plus the search's spread.

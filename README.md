@@ -23,20 +23,20 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit dc93c28 (2026-12-21, 8 cores, 8 workers), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit 3507cca (2026-12-21, 8 cores, 8 workers for signoff/alnar.toml and 3 beside them for signoff/delay_array.toml), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). In that run the whole-circuit runs at typical (wakeup, and agreement groups 2 and 3) were stopped by their 60-minute limit (doc/failures/whole-circuit-time-limit.md), so their rows at typical give `signoff sim signoff/alnar.toml wakeup --corner typical -j 1` on fb687d7, outside CI, the same circuits before the sleep headers and the swap toggle's reset. The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| wakeup, pd release to valid | at most 2 us | 1.78 us | valid drops again | valid drops again | wakeup (whole circuit, mid-scale DC) |
-| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB | not measured | not measured | wakeup |
-| conversion, settled code against nominal | at most 2 LSB | 0.25 LSB | not measured | not measured | wakeup |
-| settled mean code, 8 LSB input | 8 | 7.75 | | | wakeup |
-| f_wander, largest f arrival after valid | at most 0.5 ns | 1.54 ns | not measured | not measured | wakeup |
-| active_power, vdda while converting | at most 1 mW | 1.42 mW | | | wakeup |
-| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 2: 0.75 LSB; groups 1 and 3: valid drops at 1 and 15 LSB | | | agreement, dc_group 1 to 3 |
-| mean codes of group 2 (5.5, 7.25, 9 LSB) | | 5.9, 7.4, 9.0 | | | agreement |
-| pd_current, vdda in power-down, clock running | at most 2 uA | | | 2.57 uA | powerdown (whole circuit) |
-| bias_startup, every local bias net within 2% | at most 500 ns | 325 ns | 411 ns | 301 ns | bias_startup |
+| wakeup, pd release to valid | at most 2 us | 1.78 us (fb687d7) | valid never rises to stay | valid rises at 2.62 us and holds 2 cycles | wakeup (whole circuit, mid-scale DC) |
+| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB (fb687d7) | not measured | not measured | wakeup |
+| conversion, settled code against nominal | at most 2 LSB | 0.37 LSB (fb687d7) | not measured | not measured | wakeup |
+| settled mean code, 8 LSB input | 8 | 7.63 (fb687d7) | | | wakeup |
+| f_wander, largest f arrival after valid | at most 0.5 ns | 0.81 ns (fb687d7) | not measured | 14.0 ns over its 2 valid cycles | wakeup |
+| active_power, vdda while converting | at most 1 mW | 1.43 mW (fb687d7) | | | wakeup |
+| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 1: valid drops at 1 LSB; groups 2 and 3 stopped at 60 minutes | | | agreement, dc_group 1 to 3 |
+| mean codes of group 2 (5.5, 7.25, 9 LSB) | | not measured in this run (5.9, 7.4, 9.0 in the CI run of dc93c28) | | | agreement |
+| pd_current, vdda in power-down, clock running | at most 2 uA | | | 1.13 uA | powerdown (whole circuit) |
+| bias_startup, every local bias net within 2% | at most 500 ns | 313 ns | 417 ns | 295 ns | bias_startup |
 | inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl (schematic) |
 | full_scale_ratio, 16 x Delta x S / (0.222 x vdda) | 0.95 to 1.05 | 1.052 | 0.877 | 1.312 | vtc_line |
 | vtc_line_kick, f crossing with 16 units of line activity against none | at most 1 ps | 0.00 ps | 0.00 ps | 0.00 ps | vtc_line |
@@ -45,12 +45,13 @@ Every figure below comes from one run unless its row says otherwise: `.ci/run` o
 | VTC ramp slope S | 0.1 V/ns at typical | 0.102 V/ns | 0.057 V/ns | 0.172 V/ns | vtc_line |
 | ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 9.01 ns | 2.30 ns | 12.33 ns | loop_path |
 | f path outside the excess delay at full scale | | 10.2 ns | 16.4 ns | 7.1 ns | loop_path |
+| trial pulse's f late against a passed pulse's | | 0.49 ns | 0.72 ns | 0.38 ns | loop_path |
 | ed_min, shortest excess delay | at most 7.0 ns | 0.75 ns | 1.22 ns | 0.58 ns | ed_range |
 | ed_max, longest excess delay | at least 21 ns | 37.3 ns | 64.0 ns | 25.4 ns | ed_range |
 | fine step, and the unit delay over it | five steps an LSB | 47.9 ps, 5.42 | 84.3 ps, 4.15 | 32.1 ps, 6.61 | ed_range |
-| ed_match, f minus r over codes, widths and both chain assignments | at most 2 ps | 37.1 ps | 32.7 ps | 6.7 ps | ed_match |
-| difference between the two chain assignments | | 17.6 ps | 15.5 ps | 2.9 ps | ed_match |
-| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.047 LSB | did not finish in 30 minutes | 0.091 LSB | ed_noise |
+| ed_match, f minus r over codes, widths and both chain assignments | at most 2 ps | 37.2 ps | 32.5 ps | 7.2 ps | ed_match |
+| difference between the two chain assignments | | 18.9 ps | 15.9 ps | 4.2 ps | ed_match |
+| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.047 LSB | 0.020 LSB | 0.091 LSB | ed_noise |
 | pd_window, wrong lead/lag outcomes | 0 | 0 | 2 | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
 | sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
@@ -61,16 +62,18 @@ The design review's table (doc/design_review.rst) says which run covers each fin
 
 ### Drawn array
 
-The DTC/TDC array is drawn by layout/delay_array.tcl from the PDK's device generators: two rows of units, the upper row turned and shifted by half a unit so that every link between units is the same half-unit run, a shorted dummy at each row end, and the bias mirror, clamps and clear drivers below the rows. It covers 48,912 um2 (bounding box, signoff's delay_array.area_um2). signoff/delay_array.toml checks it with Magic's and the PDK's KLayout rules, Netgen's LVS and a capacitance extraction, and simulates the extracted array in array_inl.
+The DTC/TDC array is drawn by layout/delay_array.tcl from the PDK's device generators: two rows of units, the upper row turned and shifted by half a unit so that every link between units is the same half-unit run, a shorted dummy at each row end, the bias mirror, clamps and line clear drivers below the rows, and the replica's clear drivers beside the replica. The bias and clear nets run on tracks over the device rows, with supply shields between them, so that only signal and starver nets use the channel between the nfet and pfet rows. It covers 41,527 um2 (bounding box, signoff's delay_array.area_um2). signoff/delay_array.toml checks it with Magic's and the PDK's KLayout rules, Netgen's LVS and a capacitance extraction, and simulates the extracted array in array_inl and line_taps.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | DRC, LVS, extraction | clean | clean (Magic and KLayout DRC, Netgen LVS, extraction) | | | CI, signoff/delay_array.toml |
-| inl_nominal, INL of the extracted array without mismatch | at most 0.04 LSB | 0.018 LSB | 0.020 LSB | 0.018 LSB | CI, array_inl |
-| tap8_detour fault (51 fF more on tap8) | must fail inl_nominal | caught | | | CI |
-| unit delay, extracted | 260 ps on the schematic | 418 ps | 589 ps | 333 ps | signoff sim, array_inl without mismatch |
+| inl_nominal, INL of the extracted array through the sampler's mux, no mismatch | at most 0.04 LSB | 0.019 LSB | 0.029 LSB | 0.019 LSB | CI, array_inl |
+| tap_inl, INL of the extracted line's taps, 10 seeds a corner | at most 0.1 LSB | 0.010 to 0.021 LSB | 0.014 to 0.030 LSB | 0.007 to 0.021 LSB | CI, line_taps |
+| tap8_detour fault (55 fF more on tap8) | must fail inl_nominal | caught | | | CI |
+| unit delay, extracted, no mismatch | 260 ps on the schematic | 383 ps | 536 ps | 306 ps | CI, array_inl |
+| line and sampler current, extracted | 488 uA on the schematic | 726 uA | 599 uA | 1001 uA | CI, array_inl |
 
-The drawing is not yet good enough to replace the schematic in the whole circuit. Its wiring adds 12.7 fF to each middle node and 19.3 fF to each tap, and the extracted line draws 964 uA at typical against 488 uA on the schematic, more than the wiring explains (doc/failures/array-wiring-load.md). The replica units sit at the right end of the rows instead of being interleaved with the main line. The 10-seed inl row on the extracted array waits for both fixes (signoff/pending, array_inl_extracted).
+Both INL rows are met on the extracted array, and signoff holds them open only because the bias cell and the sampler in their benches are not drawn yet. The drawing is still not good enough to replace the schematic in the whole circuit. Its unit is 47% slower than the schematic's, because the wiring adds 10.0 fF to each middle node and 15.4 fF to each tap against budgets of 5 and 8 fF (doc/failures/array-wiring-load.md), and it draws more current because the line's clear nets carry 162 and 171 fF of wiring while their drivers are sized for gate load, so the clear devices fight the starvers for about a nanosecond at every edge (doc/failures/array-clear-fight.md). The clear drivers in circuits/delay_array.spice must be sized for the wired nets. The replica units sit at the right end of the rows instead of being interleaved with the main line. The line's own INL is small (tap_inl): most of the INL of the locked inl row comes from the sampler's tap mux, which line_taps leaves out.
 
 ![delay_array layout](doc/delay_array_layout.png)
 
@@ -82,17 +85,17 @@ The picture is rendered from the built GDS by doc/delay_array_layout.py with KLa
 |---|---|---|---|
 | bias, three branches | 15.4 uA | bias_startup | 0.016 uA |
 | vtc | 125.8 uA | vtc_linearity | 0.133 uA |
-| delay_array and tdc_sampler | 488 uA | dtc_tdc | 0.422 uA (line), 1.098 uA (sampler) |
-| excess_delay | 77.9 uA | ed_range | 0.749 uA |
+| delay_array and tdc_sampler | 488 uA | dtc_tdc | 0.422 uA (line), 0.039 uA (sampler) |
+| excess_delay | 77.9 uA | ed_range | 0.368 uA |
 | phase_detector | 18.4 uA | pd_window | 0.276 uA |
-| sum of the blocks | 726 uA | | 2.65 uA (bench leakage) |
-| whole circuit | 790 uA (1.42 mW) | wakeup | 2.57 uA (bench powerdown) |
+| sum of the blocks | 726 uA | | 1.214 uA (bench leakage) |
+| whole circuit | 792 uA (1.43 mW, fb687d7) | wakeup | 1.125 uA (bench powerdown) |
 
-Active currents are from the CI run of dc93c28 where a bench of that run prints them (dtc_tdc, ed_range, bias_startup) and from the CI run of c6c22b4 for the VTC and the phase detector, whose circuits have not changed since. The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` outside CI, because bench leakage has no row; the excess delay's figure is from its circuit as committed, the others from c6c22b4. The whole circuit draws 64 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
+Active currents are from the CI run of dc93c28 where a bench of that run prints them (dtc_tdc, ed_range, bias_startup) and from the CI run of c6c22b4 for the VTC and the phase detector, whose circuits have not changed since. The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on commit b439171 outside CI, because bench leakage has no row, and the whole circuit's figure from the CI run. The sampler's timing gates and the excess delay's output drivers sit behind hvt sleep headers (160 um and 60 um, off in power-down), which took the sampler from 1.098 to 0.039 uA and the excess delay from 0.749 to 0.368 uA at a cost of 1.5 to 4.2 ps on the loop (doc/failures/pd-logic-leakage.md). The whole circuit draws 64 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
 
-The whole circuit now wakes and converts at typical: valid rises 1.78 us after pd falls, the first search finds its code, and the settled code is 7.75 for an 8 LSB input. At slow_cold and fast_hot valid rises at the same time but drops again, because the searched code is not the closed loop's (design review F10) and the fine step is not five steps an LSB there (doc/failures/loop-lock-after-close.md). In the DC sweep at typical the middle group converts within 0.75 LSB, while the loop loses valid at the lowest and highest levels (1 and 15 LSB).
+The whole circuit wakes and converts at typical: valid rises 1.78 us after pd falls, the first search finds its code, and the settled code is 7.63 for an 8 LSB input. The trial pulse of the search arrives late because its f waits for the sampler's go latch and leaves the phase detector through the clock gate (loop_path prints trial_late_ns), so the logic starts the closed loop 9 fine codes beyond the searched code (TRIAL_OFFSET), which brought f_wander at typical from 1.54 ns to 0.81 ns. At slow_cold and fast_hot valid still rises and drops again. A saved-node run at slow_cold shows the cause that is left: after close, the first code change reached the excess delay's chain that took f but not the one that took r, so the pulse came out 1.04 ns wide and the feed-forward ran far off (doc/failures/loop-lock-after-close.md, ed_code_capture in signoff/pending). In the DC sweep at typical the middle group converts within 0.75 LSB (CI run of dc93c28), while the loop loses valid at the lowest and highest levels (1 and 15 LSB).
 
-The excess delay now swaps its chains on alternate passes, starts each chain on an edge with its own code latches and an r/f tag, and has 8 fine bits. Its shortest delay fell from 6.1 to 1.2 ns at slow_cold, which gives the loop 2.3 ns of headroom at full scale there (ed_headroom met at every corner). Its f-minus-r match is within 3 ps at fine codes up to 128 but grows with the pulse width at fine 255, and its fine step does not follow the unit delay over corners (doc/failures/ed-match-fine-255.md, ed-fine-step-corners.md).
+The excess delay swaps its chains on alternate passes, starts each chain on an edge with its own code latches and an r/f tag, and has 8 fine bits. The swap toggle's master is now reset with its slave, so the first pass after rst always starts on the same chain (it came up in either state before). Its shortest delay is 1.2 ns at slow_cold, which gives the loop 2.3 ns of headroom at full scale there (ed_headroom met at every corner and at the five crossed corners). Its f-minus-r match is within 3 ps at fine codes up to 128 but grows with the pulse width at fine 255, its fine step does not follow the unit delay over corners, and its fine MSB step is not monotonic at slow_cold (doc/failures/ed-match-fine-255.md, ed-fine-step-corners.md).
 
 Full scale does not follow vdda. The line's unit delay is set by its input devices, and every sizing that made its nodes 80% MIM at 250 ps failed on the load of those devices (doc/failures/line-mim-fraction.md), while the ramp slope follows the bias cell's current.
 
@@ -106,14 +109,14 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml and then delay_array.toml. The run on a clean clone of commit dc93c28 took 109 minutes on 8 cores: 85 minutes for alnar.toml, of which the six whole-circuit runs took 33 to 47 minutes of CPU each beside the 30 array_inl seeds, and 23 minutes for delay_array.toml, where the three extracted array_inl runs and the three of its planted fault take about 11 minutes each. The longest single run was the wake-up at typical (2,802 s of CPU). alnar.toml ended SIGNOFF OPEN. delay_array.toml ended SIGNOFF FAIL on one item, its INL row held open because the bench's neighbours are not drawn, which had no pending row. The row was added after that run (the figures are met, see Drawn array), and `signoff run signoff/delay_array.toml` alone on a clean clone of fbdf749 then ended SIGNOFF OPEN, with its fault caught. This is over the 75 minutes that the plan sets before the model and the flow are added. KLU (`.option klu`, all transient benches but the noise deck) cut the whole-circuit and array_inl runs by 1.7 to 1.9 times with the same figures, but the new excess delay doubles its own size (424 MOSFETs against 210, 1,301 in the six blocks), and the drawn array's benches double the cost of its INL.
+CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml on 8 workers and delay_array.toml beside it on 3. The run on a clean clone of commit 3507cca took 82 minutes on 8 cores and ended with both configurations SIGNOFF OPEN: delay_array.toml 47 minutes after the start (DRC, LVS and extraction in about half a minute each, its two rows in 31 minutes and its planted fault in 15), alnar.toml after 82 minutes (4,909 s for its rows). The longest runs were the whole circuit's: wakeup at slow_cold and fast_hot took 3,081 and 3,232 s of CPU, and the wake-up at typical and two agreement groups were stopped by their 60-minute limit with eleven simulations sharing the eight cores (doc/failures/whole-circuit-time-limit.md). ed_noise no longer runs past its limit at slow_cold (doc/failures/ed-noise-slow-cold-time.md). This is over the 75 minutes that the plan sets before the model and the flow are added: the blocks hold 1,301 MOSFETs against the plan's 1,000, and the drawn array's benches add its extracted netlist.
 
 Runs that CI does not make are make targets whose results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossed` | each block's shortest bench at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
-| `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (not run yet) |
+| `make crossed` | each block's shortest bench and loop_path at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
+| `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (overrange and lostedge run at typical only; pdmid not run) |
 | `make cpu` | the wake-up run's CPU accounting | doc/disturbances.md |
 | `make line-benches` | regenerates benches/dtc_tdc.sp and benches/array_inl.sp from tools/line_benches.tcl | |
 | `make layout` | draws delay_array in Magic into build/layout/ | |
