@@ -241,7 +241,7 @@ module alnar_ctrl #(
   function automatic bank_t advance(input bank_t from, input logic [16:1] t, input logic early,
                                     input logic slow, input logic [7:0] searched);
     bank_t next;
-    int decision, integral, feed_forward;
+    int decision, integral, feed_forward, start;
 
     // The code reaches the excess delay two passes after the input that made it, so its last
     // change is added again to cover the pass in between.
@@ -254,16 +254,17 @@ module alnar_ctrl #(
     // The injected trial pulse reaches the sampler with r and waits there for go, and leaves the
     // phase detector later after the clock edge than a passed f. The first pass that takes the
     // code after close is a passed pulse, so it already takes TRIAL_OFFSET codes more.
+    start = int'(searched) + TRIAL_OFFSET;
     case (from.stage)
       2'd0: begin
         next.stage = 2'd1;
-        next.integral = clamp_fine(int'(searched) + TRIAL_OFFSET);
+        next.integral = clamp_fine(start);
         next.fine = next.integral;
       end
       2'd1: begin
         next.stage = 2'd2;
-        next.integral = clamp_fine(int'(searched) + TRIAL_OFFSET + FEED_FORWARD * int'(next.code));
-        next.fine = clamp_fine(int'(searched) + TRIAL_OFFSET);
+        next.integral = clamp_fine(start + FEED_FORWARD * int'(next.code));
+        next.fine = clamp_fine(start);
       end
       default: begin
         integral = int'(from.integral) + KI * decision;
