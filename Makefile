@@ -3,7 +3,7 @@ CONFIG := signoff/alnar.toml
 BUILD := build
 RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 
-.PHONY: all rtl layout test signoff convert line-benches disturbances overrange lostedge pdmid crossed cpu clean
+.PHONY: all rtl layout test signoff convert line-benches ed-steps disturbances overrange lostedge pdmid crossed cpu clean
 
 all: rtl
 
@@ -36,6 +36,10 @@ signoff: rtl
 line-benches:
 	tclsh tools/line_benches.tcl
 
+# GENERATED EXCESS-DELAY STEP BENCH (ed_steps)
+ed-steps:
+	tclsh tools/ed_steps.tcl
+
 # MAIN JOB: the whole circuit waking up and converting at typical
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner typical
@@ -48,7 +52,7 @@ overrange lostedge pdmid: rtl
 	  --out $(BUILD)/$@ | tee $(BUILD)/$@.txt
 
 # CROSSED CORNERS, recorded in doc/crossed_corners.md
-CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range loop_path
+CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range ed_steps loop_path
 
 crossed: rtl
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt

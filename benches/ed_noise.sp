@@ -4,9 +4,12 @@ excess_delay width jitter, estimated from .noise
 * silent in ngspice. Each ramp's source current noise is integrated over the ramp, and the noise
 * of its inverter at the trip point is referred to its input and divided by the ramp's mean slope.
 * The path is the loop's coarse code at the corner (5, 1 and 11 at typical, slow_cold and
-* fast_hot) and fine 64, with ramp times taken from ed_range. The bias is made noiseless here, so
-* the noise of the two vbn nets is not included. r and f are uncorrelated, so the width jitter is
-* sqrt(2) times one path.
+* fast_hot) and fine 64, with ramp times taken from ed_range and, for the fine ramp, from ed_steps
+* (fine 64 less fine 0, plus an estimate of 0.5, 0.85 and 0.35 ns for the fine ramp at fine 0
+* at typical, slow_cold and fast_hot). The fine stage's sinks are the
+* coarse stage's source and degeneration with a switch in their tail, whose 0.6 kohm is left out.
+* The bias is made noiseless here, so the noise of the two vbn nets is not included. r and f are
+* uncorrelated, so the width jitter is sqrt(2) times one path.
 
 .option sparse
 
@@ -14,7 +17,7 @@ excess_delay width jitter, estimated from .noise
 * The LSB is the line's unit delay as dtc_tdc measures it.
 .param delta_ps={vdd > 1.9 ? 212 : (vdd < 1.7 ? 350 : 260)}
 .param tcoarse={vdd > 1.9 ? 11.9n : (vdd < 1.7 ? 3.5n : 8.4n)}
-.param tfine={vdd > 1.9 ? 2.1n : (vdd < 1.7 ? 5.5n : 3.2n)}
+.param tfine={vdd > 1.9 ? 2.3n : (vdd < 1.7 ? 7.7n : 3.9n)}
 .csparam vdd_c={vdd}
 .csparam delta_c={delta_ps}
 .csparam tcoarse_c={tcoarse}
