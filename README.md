@@ -12,14 +12,14 @@ Alnar is a baseband ADC hard macro for the low-IF receiver of a duty-cycled SKY1
   |                                    v                         v                            |
   |                              +----------------------------------------+                  |
   |                              |  alnar_ctrl (SystemVerilog, d_cosim)   |--> code[4:0]     |
-  |                              |  pd_a, rst, acq, coarse[3:0], fine[6:0]|--> valid         |
+  |                              |  pd_a, rst, acq, coarse[3:0], fine[7:0]|--> valid         |
   |                              +----------------------------------------+                  |
   |                                                   | coarse, fine                          |
-  +------------------------------r,f--[ excess_delay: 4 + 2c ns + 50 ps x fine ]<--------------+
+  +--------------------r,f--[ excess_delay: 1.3 + 1.6 coarse ns + 52 ps x fine ]<--------------+
                         bias (beta multiplier, pd): ib_ramp, ib_line, ib_ed
 ```
 
-The loop runs on its own edges. A pulse is a pair of rising edges r and f, and its width is carried round the loop: the VTC adds (vin - vref)/S, the DTC subtracts the last code, the TDC counts the remaining width in units, and the excess delay brings the pulse back to the phase detector at the next rising clock edge. The quantisation error is first-order shaped and the signal passes with unity gain. Full scale is 16 LSB = 0.222 x vdda above vref, ratiometric to the supply.
+The loop runs on its own edges. A pulse is a pair of rising edges r and f, and its width is carried round the loop: the VTC adds (vin - vref)/S, the DTC subtracts the last code, the TDC counts the remaining width in units, and the excess delay brings the pulse back to the phase detector at the next rising clock edge. The quantisation error is first-order shaped and the signal passes with unity gain. Full scale is 16 LSB = 0.222 x vdda above vref, ratiometric to the supply. vref is 0.15 V, at which every figure was measured.
 
 ## Results
 
@@ -32,10 +32,10 @@ Every figure below comes from one run unless its row says otherwise: `.ci/run` o
 | conversion, settled code against nominal | at most 2 LSB | 0.37 LSB (fb687d7) | not measured | not measured | wakeup |
 | settled mean code, 8 LSB input | 8 | 7.63 (fb687d7) | | | wakeup |
 | f_wander, largest f arrival after valid | at most 0.5 ns | 0.81 ns (fb687d7) | not measured | 14.0 ns over its 2 valid cycles | wakeup |
-| active_power, vdda while converting | at most 1 mW | 1.43 mW (fb687d7) | | | wakeup |
+| active_power, vdda while converting | at most 1 mW | 1.43 mW (fb687d7), with the line's schematic; the drawn array draws more (see Drawn array) | | | wakeup |
 | dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 1: valid drops at 1 LSB; groups 2 and 3 stopped at 60 minutes | | | agreement, dc_group 1 to 3 |
 | mean codes of group 2 (5.5, 7.25, 9 LSB) | | not measured in this run (5.9, 7.4, 9.0 in the CI run of dc93c28) | | | agreement |
-| pd_current, vdda in power-down, clock running | at most 2 uA | | | 1.13 uA | powerdown (whole circuit) |
+| pd_current, vdda in power-down, clock running | at most 2 uA | | | 1.13 uA, with the line's schematic; the drawn array draws more (see Drawn array) | powerdown (whole circuit) |
 | bias_startup, every local bias net within 2% | at most 500 ns | 313 ns | 417 ns | 295 ns | bias_startup |
 | inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl (schematic) |
 | full_scale_ratio, 16 x Delta x S / (0.222 x vdda) | 0.95 to 1.05 | 1.052 | 0.877 | 1.312 | vtc_line |
@@ -73,7 +73,7 @@ The DTC/TDC array is drawn by layout/delay_array.tcl from the PDK's device gener
 | unit delay, extracted, no mismatch | 260 ps on the schematic | 383 ps | 536 ps | 306 ps | CI, array_inl |
 | line and sampler current, extracted | 488 uA on the schematic | 726 uA | 599 uA | 1001 uA | CI, array_inl |
 
-Both INL rows are met on the extracted array, and signoff holds them open only because the bias cell and the sampler in their benches are not drawn yet. The drawing is still not good enough to replace the schematic in the whole circuit. Its unit is 47% slower than the schematic's, because the wiring adds 10.0 fF to each middle node and 15.4 fF to each tap against budgets of 5 and 8 fF (doc/failures/array-wiring-load.md), and it draws more current because the line's clear nets carry 162 and 171 fF of wiring while their drivers are sized for gate load, so the clear devices fight the starvers for about a nanosecond at every edge (doc/failures/array-clear-fight.md). The clear drivers in circuits/delay_array.spice must be sized for the wired nets. The replica units sit at the right end of the rows instead of being interleaved with the main line. The line's own INL is small (tap_inl): most of the INL of the locked inl row comes from the sampler's tap mux, which line_taps leaves out.
+Both INL rows are met on the extracted array with the flops' state forced code by code, and signoff holds them open because the bias cell and the sampler in their benches are not drawn yet. At fast_hot the drawn array fails as a TDC: after code 16 the next pass reads 16 at any width, because the clear reaches the taps after the sampler relaunches the line. array_inl forces the flops' state in rising order and never follows code 16 with a narrow pulse, so neither row shows this. The drawing is not good enough to replace the schematic in the whole circuit. Its unit is 47% slower than the schematic's, because the wiring adds 10.0 fF to each middle node and 15.4 fF to each tap against budgets of 5 and 8 fF (doc/failures/array-wiring-load.md), and it draws more current because the line's clear nets carry 162 and 171 fF of wiring while their drivers are sized for gate load, so the clear devices fight the starvers for about a nanosecond at every edge (doc/failures/array-clear-fight.md). The clear drivers in circuits/delay_array.spice must be sized for the wired nets. The replica units sit at the right end of the rows instead of being interleaved with the main line. The line's own INL is small (tap_inl): most of the INL of the locked inl row comes from the sampler's tap mux, which line_taps leaves out.
 
 ![delay_array layout](doc/delay_array_layout.png)
 
