@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before any circuit was designed, by reviewers who saw only the
 specification, its limits and the plan. A second set of cases came later from a reading of the plan
 (C1 to C4). The first whole circuit was reviewed when it converted at typical (F1 to F10), and the
-plan as revised from that review was read once more (G1 to G4). Each row gives the failing case,
+plan as revised from that review was read once more (G1 to G4). V1 was found later by a bench. Each row gives the failing case,
 its fix, and the run that covers it. Status says what that run shows today; the figures are in the
 README.
 
@@ -106,6 +106,11 @@ README.
      - Both paths on one shared current, r/f difference at most 2 ps over the codes in use.
      - Row ed_match at every corner: unmet, 8 to 19 ps; swapping the r and f chains each cycle is
        the proposed cure.
+   * - V1
+     - Fine carries stepped the excess delay back, to -17 steps: the ramp's switch shared a 0 V node.
+     - serious
+     - Tail-switched sinks held at vdda; binary counts of one MIM square.
+     - Row ed_fine_carry (bench ed_steps), every corner: met.
    * - m5
      - The circulating pulse is the whole DTC output, so the VTC output reaches 33 LSB.
      - minor

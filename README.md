@@ -115,10 +115,11 @@ Runs that CI does not make are make targets whose results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossed` | each block's shortest bench and loop_path at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
+| `make crossed` | each block's shortest bench, ed_steps and loop_path at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
 | `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (overrange and lostedge run at typical only; pdmid not run) |
 | `make cpu` | the wake-up run's CPU accounting | doc/disturbances.md |
 | `make line-benches` | regenerates benches/dtc_tdc.sp and benches/array_inl.sp from tools/line_benches.tcl | |
+| `make ed-steps` | regenerates benches/ed_steps.sp from tools/ed_steps.tcl | |
 | `make layout` | draws delay_array in Magic into build/layout/ | |
 
 ## Tools
@@ -133,7 +134,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | layout/ | delay_array.tcl, the Magic script that draws the DTC/TDC array from the PDK's device generators |
 | rtl/ | alnar_ctrl.sv and its vector wrapper for d_cosim |
 | benches/ | ngspice testbenches; disturbances/ holds the long runs, crossed.toml the crossed corners |
-| tools/ | measurement scripts (INL, code records, f arrival), the tracking recurrence and the line benches' generator |
+| tools/ | measurement scripts (INL, code records, f arrival), the tracking recurrence, and the generators of the line benches and of ed_steps |
 | tests/ | tcltest cases for the measurements and the logic, planted faults in faults/ |
 | signoff/ | the sign-off configurations (alnar.toml for the whole design, delay_array.toml for the drawn array), the locked limits and the pending list |
 | doc/ | design review table, tracking analysis, disturbance and crossed-corner records, design failure notes, the layout picture and its script |

@@ -45,3 +45,7 @@ The fine ramp now runs from vdda at every code, so the shortest delay grew by 0.
 ## Seen on the way: the code capture
 
 On its first schedule ed_steps changed the code 2 ns before r. At slow_cold chain a, which takes r on the first pass of each code, then missed every Gray bit that rose: its carries read 0.00 steps at fine 0 to 1, 3 to 4 and 7 to 8, where one bit rises and none falls. Its nodes, saved in a copy of that deck, show why: g0 from the kit buf_1 stopped at 1.37 V while both chains' code latches were open, and latch a's q crept from 0.3 to 0.94 V over 2.5 ns against the latch's always-on keeper, so it closed on the old bit when r arrived. The bench now changes the code 6 ns before r, so that it measures the step and not the capture; the capture is the open item ed_code_capture.
+
+## The fine ramp's recharge
+
+With the fine ramp now running from vdda and its step about a tenth longer at slow_cold, ed_match (fine codes 0, 127, 128 and 255 at the corner's coarse code, widths 0 to 17 LSB) read 47.4, 229 and 8.9 ps at typical, slow_cold and fast_hot against 37.2, 32.5 and 7.2 ps before (`signoff sim` outside CI), all of it at fine 255 with a width above 0. Its passes leave a chain 4 ns plus the width to recharge r2 at fine 255 and typical, and the 2 um precharge pfet has a time constant of about 1 to 2.5 ns on 0.9 pF. A copy of that deck with 20 ns more between passes read 0.86 and 2.1 ps at typical and slow_cold on the same circuit, so the width dependence is the recharge: the chain that carried f in one pass had rested the width less when it carried r in the next. The precharge pfet is now 6 um in two fingers. On ngspice copies of the ed_match deck, 4 um gave 4.35 ps at slow_cold, 6 um in one finger 1.58 ps at typical, and 6 um in two fingers 4.2 ps at slow_cold, where fine 127 and 128 at a width of 6 LSB now set the spread.

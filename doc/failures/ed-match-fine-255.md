@@ -6,4 +6,8 @@ The first ten passes that read 1.67 ps before did not reach fine 255. The error 
 
 A trip point near an nfet threshold made it worse (85 to 113 ps), and a trip stage that trips higher made it better (21.9 ps), as the note on the fine step over corners records. Separate load biases for the two chains did not help, so the shared bias nets are not the path.
 
-Not done yet: locating the coupling node by node on a two-pass run at fine 255 and width 6 LSB, as was done for the width dependence before.
+The coupling was not located node by node; the cause below was found by lengthening the rest instead.
+
+## Cause
+
+The fine ramp's recharge. ed_match leaves a chain 4 ns plus the width to recharge its fine ramp at fine 255 and typical, and the chain that carried f in one pass has rested the width less when it carries r in the next, so its ramp starts lower and r comes early. On the circuit of c34f256 (fine ramp from vdda, 2 um precharge), a copy of the deck with 20 ns more between passes read 0.86 ps at typical and 2.1 ps at slow_cold, and a wider precharge pfet in the fine stage removes most of it (failure note "The fine code stepped the excess delay back at its carries", section on the recharge).
