@@ -22,8 +22,8 @@ README.
        and its shortest code is too long at slow_cold.
      - serious
      - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
-     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 2.8 to 6.1 ns and 27 to 74 ns
-       on the bias cell's current. Row wakeup: the search finds a code at every corner, but
+     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 1.00 to 2.18 ns and 25 to 70 ns
+       on the bias cell's current (CI run of 5e7937f). Row wakeup: the search finds a code at every corner, but
        at slow_cold only at its second pass (valid 2.40 us after release, unmet).
    * - R2
      - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
@@ -104,13 +104,13 @@ README.
      - A binary fine section puts a 20 ps step at a carry.
      - minor
      - Both paths on one shared current, r/f difference at most 2 ps over the codes in use.
-     - Row ed_match at every corner: unmet, 8 to 19 ps; swapping the r and f chains each cycle is
-       the proposed cure.
+     - Row ed_match at every corner: met at typical (1.50 ps), unmet at slow_cold and fast_hot (4.20
+       and 10.92 ps, CI run of 5e7937f); the chains are swapped each cycle, see F6.
    * - V1
-     - Fine carries stepped the excess delay back, to -17 steps: the ramp's switch shared a 0 V node.
+     - Fine carries stepped the excess delay back: the ramp's switch shared a 0 V node.
      - serious
      - Tail-switched sinks held at vdda; binary counts of one MIM square.
-     - Row ed_fine_carry (bench ed_steps), every corner: met.
+     - Row ed_fine_carry (ed_steps), every corner: met, 0.61 to 0.69 steps.
    * - m5
      - The circulating pulse is the whole DTC output, so the VTC output reaches 33 LSB.
      - minor
@@ -191,8 +191,8 @@ README.
      - Built in rtl/alnar_ctrl.sv (feed-forward of five fine steps an LSB plus one repeat of the
        code's last change, 8 fine bits). The behavioural plant (make test) holds a -6 dBFS tone at
        1 MHz and 200 kHz with no slipped cycle at three corner scalings, peak arrival 1.1, 2.1 and
-       0.4 ns at 1 MHz. Open: the unit delay over the fine step is 5.42, 4.15 and 6.61 on
-       transistors (bench ed_range), listed as fine_step; not yet run with a tone on transistors
+       0.4 ns at 1 MHz. Open: the unit delay over the fine step is 5.00, 3.45 and 6.93 on
+       transistors (bench ed_range, CI run of 5e7937f), listed as fine_step; not yet run with a tone on transistors
        or in the model (tracking_slew).
    * - F6
      - The excess delay's f-minus-r error spreads 11.5 ps over the codes with no mismatch, from
@@ -201,10 +201,11 @@ README.
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
      - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
-       widths 0 to 17 LSB, each on both chain assignments): unmet, 37.1, 32.7 and 6.7 ps at
-       typical, slow_cold and fast_hot in the CI run of dc93c28. The swap is built. At fine 0, 127 and 128 every case
-       lies within -2.6 to +0.6 ps, but at fine 255 f minus r grows to +3 to +42 ps once the width is
-       6 LSB or more (doc/failures/ed-match-fine-255.md).
+       widths 0 to 17 LSB, each on both chain assignments): 1.50, 4.20 and 10.92 ps at typical,
+       slow_cold and fast_hot in the CI run of 5e7937f, met at typical. The swap is built. The growth
+       with the width at fine 255 was the fine ramp's recharge, removed by a wider precharge
+       (doc/failures/ed-match-fine-255.md); fine 127 and 128 at slow_cold and fine 0 at fast_hot,
+       both with a width of 6 LSB, set what is left.
    * - F7
      - Block benches fed an ideal 5 uA and the bias cell shared one cascode gate between its
        branches, so coupling through the bias cell was never simulated.
@@ -228,9 +229,9 @@ README.
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: met, 9.01, 2.30 and 12.33 ns at typical,
-       slow_cold and fast_hot in the CI run of dc93c28 (f path 10.2, 16.4 and 7.1 ns). ed_min is
-       0.75, 1.22 and 0.58 ns and ed_max 37.3, 64.0 and 25.4 ns (bench ed_range).
+     - Row ed_headroom (bench loop_path) at every corner: met, 8.41, 1.33 and 11.90 ns at typical,
+       slow_cold and fast_hot in the CI run of 5e7937f (f path 10.2, 16.4 and 7.1 ns). ed_min is
+       1.35, 2.18 and 1.00 ns and ed_max 39.0, 70.4 and 25.4 ns (bench ed_range).
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.

@@ -187,9 +187,9 @@ proc ed_steps::deck {} {
     lappend lines [string trim {
 * The excess delay as its instance in alnar sees it: ib_ed from the bias cell, every code pin from
 * a kit buf_1 with the fine code Gray-coded as alnar_ctrl drives it, r and f from the sampler's
-* output NORs, clear from the sampler's inverter, and the VTC's input and its wire on each output.
-* Coarse code 0. Each fine code runs two passes, so r goes through each chain once; the delay is
-* from r into the block to r out of it.
+* output NORs, clear from the sampler's inverter, and a kit inverter and 15 fF on each output for
+* the VTC's input and its wire. Coarse code 0. Each fine code runs two passes, so r goes through
+* each chain once; the delay is from r into the block to r out of it.
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -23,35 +23,36 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit 3507cca (2026-12-21, 8 cores, 8 workers for signoff/alnar.toml and 3 beside them for signoff/delay_array.toml), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). In that run the whole-circuit runs at typical (wakeup, and agreement groups 2 and 3) were stopped by their 60-minute limit (doc/failures/whole-circuit-time-limit.md), so their rows at typical give `signoff sim signoff/alnar.toml wakeup --corner typical -j 1` on fb687d7, outside CI, the same circuits before the sleep headers and the swap toggle's reset. The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit 5e7937f (2026-12-21, 8 cores, 8 workers for signoff/alnar.toml and 3 beside them for signoff/delay_array.toml), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). Every whole-circuit run of it finished within its limit. The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| wakeup, pd release to valid | at most 2 us | 1.78 us (fb687d7) | valid never rises to stay | valid rises at 2.62 us and holds 2 cycles | wakeup (whole circuit, mid-scale DC) |
-| wakeup_code, code at valid against settled | at most 1 LSB | 0.06 LSB (fb687d7) | not measured | not measured | wakeup |
-| conversion, settled code against nominal | at most 2 LSB | 0.37 LSB (fb687d7) | not measured | not measured | wakeup |
-| settled mean code, 8 LSB input | 8 | 7.63 (fb687d7) | | | wakeup |
-| f_wander, largest f arrival after valid | at most 0.5 ns | 0.81 ns (fb687d7) | not measured | 14.0 ns over its 2 valid cycles | wakeup |
-| active_power, vdda while converting | at most 1 mW | 1.43 mW (fb687d7), with the line's schematic; the drawn array draws more (see Drawn array) | | | wakeup |
-| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 1: valid drops at 1 LSB; groups 2 and 3 stopped at 60 minutes | | | agreement, dc_group 1 to 3 |
-| mean codes of group 2 (5.5, 7.25, 9 LSB) | | not measured in this run (5.9, 7.4, 9.0 in the CI run of dc93c28) | | | agreement |
+| wakeup, pd release to valid | at most 2 us | 1.78 us | valid never rises | valid never rises | wakeup (whole circuit, mid-scale DC) |
+| wakeup_code, code at valid against settled | at most 1 LSB | 0.00 LSB | not measured | not measured | wakeup |
+| conversion, settled code against nominal | at most 2 LSB | 0.62 LSB | not measured | not measured | wakeup |
+| settled mean code, 8 LSB input | 8 | 7.38 | | | wakeup |
+| f_wander, largest f arrival after valid | at most 0.5 ns | 0.99 ns | not measured | not measured | wakeup |
+| active_power, vdda while converting | at most 1 mW | 1.41 mW, with the line's schematic; the drawn array draws more (see Drawn array) | | | wakeup |
+| dc_transfer, nine DC levels from 1 to 15 LSB | at most 1 LSB | group 1: valid low within the 1 LSB level; group 2: 0.75 LSB; group 3: valid low within the 13.25 LSB level | | | agreement, dc_group 1 to 3 |
+| mean codes of group 2 (5.5, 7.25, 9 LSB) | | 5.8, 7.3, 9.0 | | | agreement |
 | pd_current, vdda in power-down, clock running | at most 2 uA | | | 1.13 uA, with the line's schematic; the drawn array draws more (see Drawn array) | powerdown (whole circuit) |
-| bias_startup, every local bias net within 2% | at most 500 ns | 313 ns | 417 ns | 295 ns | bias_startup |
-| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.122 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl (schematic) |
+| bias_startup, every local bias net within 2% | at most 500 ns | 309 ns | 417 ns | 301 ns | bias_startup |
+| inl, endpoint INL, 10 seeds a corner | at most 0.1 LSB | 0.033 to 0.093 LSB | 0.039 to 0.121 LSB (2 of 10 seeds unmet) | 0.028 to 0.071 LSB | array_inl (schematic) |
 | full_scale_ratio, 16 x Delta x S / (0.222 x vdda) | 0.95 to 1.05 | 1.052 | 0.877 | 1.312 | vtc_line |
 | vtc_line_kick, f crossing with 16 units of line activity against none | at most 1 ps | 0.00 ps | 0.00 ps | 0.00 ps | vtc_line |
 | vtc_linearity, width against a line, 1 to 15 LSB | at most 3 ps | 1.05 ps | 1.22 ps | 1.14 ps | vtc_linearity |
 | vtc_headroom, detector tail margin | at least 0 mV | 426 mV | 199 mV | 610 mV | vtc_linearity |
 | VTC ramp slope S | 0.1 V/ns at typical | 0.102 V/ns | 0.057 V/ns | 0.172 V/ns | vtc_line |
-| ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 9.01 ns | 2.30 ns | 12.33 ns | loop_path |
+| ed_headroom, period less the loop at full scale, shortest excess delay | at least 1 ns | 8.41 ns | 1.33 ns | 11.90 ns | loop_path |
 | f path outside the excess delay at full scale | | 10.2 ns | 16.4 ns | 7.1 ns | loop_path |
 | trial pulse's f late against a passed pulse's | | 0.49 ns | 0.72 ns | 0.38 ns | loop_path |
-| ed_min, shortest excess delay | at most 7.0 ns | 0.75 ns | 1.22 ns | 0.58 ns | ed_range |
-| ed_max, longest excess delay | at least 21 ns | 37.3 ns | 64.0 ns | 25.4 ns | ed_range |
-| fine step, and the unit delay over it | five steps an LSB | 47.9 ps, 5.42 | 84.3 ps, 4.15 | 32.1 ps, 6.61 | ed_range |
-| ed_match, f minus r over codes, widths and both chain assignments | at most 2 ps | 37.2 ps | 32.5 ps | 7.2 ps | ed_match |
-| difference between the two chain assignments | | 18.9 ps | 15.9 ps | 4.2 ps | ed_match |
-| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.047 LSB | 0.020 LSB | 0.091 LSB | ed_noise |
+| ed_min, shortest excess delay | at most 7.0 ns | 1.35 ns | 2.18 ns | 1.00 ns | ed_range |
+| ed_max, longest excess delay | at least 21 ns | 39.0 ns | 70.4 ns | 25.4 ns | ed_range |
+| ed_fine_carry, smallest delay step at a carry of the fine code, both chains | at least 0 fine steps | 0.61 | 0.67 | 0.69 | ed_steps |
+| fine step, and the unit delay over it | five steps an LSB | 52.0 ps, 5.00 | 101.6 ps, 3.45 | 30.6 ps, 6.93 | ed_range |
+| ed_match, f minus r over codes, widths and both chain assignments | at most 2 ps | 1.50 ps | 4.20 ps | 10.92 ps | ed_match |
+| difference between the two chain assignments | | 1.70 ps | 1.46 ps | 9.62 ps | ed_match |
+| ed_jitter, width jitter (estimate from .noise) | at most 0.035 LSB | 0.048 LSB | 0.025 LSB | 0.091 LSB | ed_noise |
 | pd_window, wrong lead/lag outcomes | 0 | 0 | 2 | 0 | pd_window |
 | pd_extra, wrong extra-edge outcomes | 0 | 0 | 0 | 0 | pd_window |
 | sampler_bubble, wrong select or code with a forced bubble | 0 | 0 | 0 | 0 | sampler_bubble |
@@ -86,16 +87,16 @@ The picture is rendered from the built GDS by doc/delay_array_layout.py with KLa
 | bias, three branches | 15.4 uA | bias_startup | 0.016 uA |
 | vtc | 125.8 uA | vtc_linearity | 0.133 uA |
 | delay_array and tdc_sampler | 488 uA | dtc_tdc | 0.422 uA (line), 0.039 uA (sampler) |
-| excess_delay | 77.9 uA | ed_range | 0.368 uA |
+| excess_delay | 86.3 uA | ed_range | 0.368 uA (before the fine stage's change) |
 | phase_detector | 18.4 uA | pd_window | 0.276 uA |
-| sum of the blocks | 726 uA | | 1.214 uA (bench leakage) |
-| whole circuit | 792 uA (1.43 mW, fb687d7) | wakeup | 1.125 uA (bench powerdown) |
+| sum of the blocks | 734 uA | | 1.214 uA (bench leakage) |
+| whole circuit | 782 uA (1.41 mW) | wakeup | 1.126 uA (bench powerdown) |
 
-Active currents are from the CI run of dc93c28 where a bench of that run prints them (dtc_tdc, ed_range, bias_startup) and from the CI run of c6c22b4 for the VTC and the phase detector, whose circuits have not changed since. The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on commit b439171 outside CI, because bench leakage has no row, and the whole circuit's figure from the CI run. The sampler's timing gates and the excess delay's output drivers sit behind hvt sleep headers (160 um and 60 um, off in power-down), which took the sampler from 1.098 to 0.039 uA and the excess delay from 0.749 to 0.368 uA at a cost of 1.5 to 4.2 ps on the loop (doc/failures/pd-logic-leakage.md). The whole circuit draws 64 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
+Active currents are from the CI run of 5e7937f. The power-down column comes from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on commit b439171 outside CI, because bench leakage has no row, so its excess-delay figure is for the fine stage before its change and was not measured since; the whole circuit's figure is from the CI run of 5e7937f. The sampler's timing gates and the excess delay's output drivers sit behind hvt sleep headers (160 um and 60 um, off in power-down), which took the sampler from 1.098 to 0.039 uA and the excess delay from 0.749 to 0.368 uA at a cost of 1.5 to 4.2 ps on the loop (doc/failures/pd-logic-leakage.md). The whole circuit draws 48 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
 
-The whole circuit wakes and converts at typical: valid rises 1.78 us after pd falls, the first search finds its code, and the settled code is 7.63 for an 8 LSB input. The trial pulse of the search arrives late because its f waits for the sampler's go latch and leaves the phase detector through the clock gate (loop_path prints trial_late_ns), so the logic starts the closed loop 9 fine codes beyond the searched code (TRIAL_OFFSET), which brought f_wander at typical from 1.54 ns to 0.81 ns. At slow_cold and fast_hot valid still rises and drops again. A saved-node run at slow_cold shows the cause that is left: after close, the first code change reached the excess delay's chain that took f but not the one that took r, so the pulse came out 1.04 ns wide and the feed-forward ran far off (doc/failures/loop-lock-after-close.md, ed_code_capture in signoff/pending). In the DC sweep at typical the middle group converts within 0.75 LSB (CI run of dc93c28), while the loop loses valid at the lowest and highest levels (1 and 15 LSB).
+The whole circuit wakes and converts at typical: valid rises 1.78 us after pd falls, the first search finds its code, and the settled code is 7.38 for an 8 LSB input. The trial pulse of the search arrives late because its f waits for the sampler's go latch and leaves the phase detector through the clock gate (loop_path prints trial_late_ns), so the logic starts the closed loop 9 fine codes beyond the searched code (TRIAL_OFFSET); f_wander at typical is 0.99 ns. At slow_cold and fast_hot valid never rises: within a few cycles of close the f arrival drifts 4 to 8 ns early and the lock monitor restarts the search (edges record of the wakeup runs in the CI run of 5e7937f). A saved-node run at slow_cold on an earlier circuit showed one cause: after close, the first code change reached the excess delay's chain that took f but not the one that took r, so the pulse came out 1.04 ns wide and the feed-forward ran far off (doc/failures/loop-lock-after-close.md, ed_code_capture in signoff/pending). The feed-forward's five fine steps an LSB are also far from the 3.45 and 6.93 that the fine step now gives at those corners (fine_step in signoff/pending). In the DC sweep at typical the middle group converts within 0.75 LSB, while the loop loses valid at the lowest level and within the highest group (1 and 13.25 LSB).
 
-The excess delay swaps its chains on alternate passes, starts each chain on an edge with its own code latches and an r/f tag, and has 8 fine bits. The swap toggle's master is now reset with its slave, so the first pass after rst always starts on the same chain (it came up in either state before). Its shortest delay is 1.2 ns at slow_cold, which gives the loop 2.3 ns of headroom at full scale there (ed_headroom met at every corner and at the five crossed corners). Its f-minus-r match is within 3 ps at fine codes up to 128 but grows with the pulse width at fine 255, its fine step does not follow the unit delay over corners, and its fine MSB step is not monotonic at slow_cold (doc/failures/ed-match-fine-255.md, ed-fine-step-corners.md).
+The excess delay swaps its chains on alternate passes, starts each chain on an edge with its own code latches and an r/f tag, and has 4 coarse and 8 fine bits. The swap toggle's master is reset with its slave, so the first pass after rst always starts on the same chain. The fine ramp's two sinks are switched in their tail, with their source node held at vdda while idle, so no node rests below the precharged ramp, and its loads are binary counts of one 1.15 um MIM square with plate switches sized with them: every carry of the fine code steps the delay forward, by at least 0.61, 0.67 and 0.69 fine steps at typical, slow_cold and fast_hot and 0.36 steps over the crossed corners (ed_fine_carry; doc/failures/ed-fine-carry.md). The block diagram's figures are ed_range's at typical: shortest delay 1.35 ns, coarse step 1.62 ns, fine step 52.0 ps. Its shortest delay is 2.18 ns at slow_cold, which gives the loop 1.33 ns of headroom at full scale there (ed_headroom met at every corner and at the five crossed corners). Its f-minus-r match is met at typical (1.50 ps) but not at slow_cold (4.20 ps, fine 127 and 128 with a width of 6 LSB) or fast_hot (10.92 ps, fine 0 with a width of 6 LSB), and its fine step does not follow the unit delay over corners: the unit delay over the fine step is 5.00, 3.45 and 6.93 (doc/failures/ed-match-fine-255.md, ed-fine-step-corners.md).
 
 Full scale does not follow vdda. The line's unit delay is set by its input devices, and every sizing that made its nodes 80% MIM at 250 ps failed on the load of those devices (doc/failures/line-mim-fraction.md), while the ramp slope follows the bias cell's current.
 
@@ -109,7 +110,7 @@ The tests (measurement scripts, the control logic against a behavioural loop, an
 
     make test
 
-CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml on 8 workers and delay_array.toml beside it on 3. The run on a clean clone of commit 3507cca took 82 minutes on 8 cores and ended with both configurations SIGNOFF OPEN: delay_array.toml 47 minutes after the start (DRC, LVS and extraction in about half a minute each, its two rows in 31 minutes and its planted fault in 15), alnar.toml after 82 minutes (4,909 s for its rows). The longest runs were the whole circuit's: wakeup at slow_cold and fast_hot took 3,081 and 3,232 s of CPU, and the wake-up at typical and two agreement groups were stopped by their 60-minute limit with eleven simulations sharing the eight cores (doc/failures/whole-circuit-time-limit.md). ed_noise no longer runs past its limit at slow_cold (doc/failures/ed-noise-slow-cold-time.md). This is over the 75 minutes that the plan sets before the model and the flow are added: the blocks hold 1,301 MOSFETs against the plan's 1,000, and the drawn array's benches add its extracted netlist.
+CI (`.ci/run`) runs both, builds the array's layout (`make layout`), then `signoff run` on each configuration in signoff/, alnar.toml on 8 workers and delay_array.toml beside it on 3. The run on a clean clone of commit 5e7937f took 41 minutes on 8 cores and ended with both configurations SIGNOFF OPEN: delay_array.toml 26 minutes after the start (DRC, LVS and extraction in about half a minute each, its planted fault in 413 s), alnar.toml after 41 minutes (2,437 s for its rows). The longest runs were the whole circuit's, 1,574 to 2,013 s of analysis each, all within their 60-minute limit; in the run of 3507cca the same runs had taken over 3,000 s and three were stopped by the limit (doc/failures/whole-circuit-time-limit.md). ed_noise no longer runs past its limit at slow_cold (doc/failures/ed-noise-slow-cold-time.md). The plan sets 75 minutes before the model and the flow are added; the blocks hold about 1,300 MOSFETs against the plan's 1,000, and the drawn array's benches add its extracted netlist.
 
 Runs that CI does not make are make targets whose results are recorded in doc/:
 

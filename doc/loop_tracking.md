@@ -4,7 +4,7 @@ The loop period is set by the f edge: excess delay, VTC, phase detector and the 
 
     fine = integral + KP b - FF (d + SLOPE (d - d_before))
 
-Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is the output code of the pulse before and d_before the one before that. The integral moves by KI on every decision. The feed-forward takes the input swing out of the fine range, because the f path through the VTC grows by Delta for every LSB of input, and Delta is about five fine steps at every corner (5.6, 5.1 and 5.4 measured). The integral carries only what the feed-forward misses: the ratio's residue, drift and the search's error. A fine integral at either end of its range starts a new coarse search.
+Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is the output code of the pulse before and d_before the one before that. The integral moves by KI on every decision. The feed-forward takes the input swing out of the fine range, because the f path through the VTC grows by Delta for every LSB of input. The plan put Delta at about five fine steps at every corner (5.6, 5.1 and 5.4); on transistors it is 5.0, 3.5 and 7.0 at typical, slow_cold and fast_hot (ed_range in the CI run of 5e7937f; fine_step in signoff/pending). The integral carries only what the feed-forward misses: the ratio's residue, drift and the search's error. A fine integral at either end of its range starts a new coarse search.
 
 | Parameter | Value | Meaning |
 |---|---|---|
@@ -63,7 +63,7 @@ Let x[k] be the f arrival at the phase detector against the k-th rising clock ed
     i[k]    = i[k-1] + KI b
     d[k]    = floor(W3[k]),  W3[k] = W3[k-1] + u[k] - d[k-1]
 
-with b taken from x[k] or x[k-1] as described above. d[k-1] reflects u[k-1], so the feed-forward acts two passes late. A step of dU then leaves 2 dU Delta uncompensated for two passes (7.8 ns for 1 to 15 LSB at typical, 11.9 ns at slow_cold). With SLOPE = 0 that error stays and the integral has to walk it back at one step a cycle. With SLOPE = 1 the third pass takes half of it back at once. The feed-forward quantises the input to whole codes, so it adds the delta-sigma error e (0 to 1 LSB, shaped by 1 - z^-1) times Delta to the arrival. The ratio's error (FF 5 against 5.6, 5.1 and 5.4) leaves 0.6, 0.1 and 0.4 fine steps a pass for every LSB the input has moved since the search, which the integral carries.
+with b taken from x[k] or x[k-1] as described above. d[k-1] reflects u[k-1], so the feed-forward acts two passes late. A step of dU then leaves 2 dU Delta uncompensated for two passes (7.8 ns for 1 to 15 LSB at typical, 11.9 ns at slow_cold). With SLOPE = 0 that error stays and the integral has to walk it back at one step a cycle. With SLOPE = 1 the third pass takes half of it back at once. The feed-forward quantises the input to whole codes, so it adds the delta-sigma error e (0 to 1 LSB, shaped by 1 - z^-1) times Delta to the arrival. The ratio's error (FF 5 against the planned 5.6, 5.1 and 5.4) leaves 0.6, 0.1 and 0.4 fine steps a pass for every LSB the input has moved since the search, which the integral carries; against the measured 5.0, 3.5 and 7.0 it leaves 0, 1.5 and 2.0.
 
 We iterated this in Tcl (tools/recurrence.tcl, `tclsh tools/recurrence.tcl`, tests in tests/recurrence.test) for 600 passes from an arrival 0.3 ns off, with KI = 1 and KP = 2. The peak leaves out the first 20 passes. A slip is an arrival more than half a period off.
 
@@ -97,13 +97,13 @@ Each trial injects one pulse and judges it against the first clock edge after th
 
 A trial is late when done has not toggled again, when lag is set, or when the sampler has written no code (therm1 low) and lead is not set. The last rule is needed because done toggles up to (u - 2) Delta before the returning f edge, and lag follows that edge, so a pulse arriving within about 0.7 ns before the judging edge would otherwise pass as on time. Below 1 LSB it moves the searched code to the early side of the window, which tracking removes.
 
-The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 7.4 to 10.4 fine steps over the corners. Both parts are gate delays, which scale roughly with the fine step over corners, so TRIAL_OFFSET is one fixed number. In the whole circuit it was right at fast_hot but 5 steps too long at slow_cold, and lock is still lost at both corners (failure note "Lock lost after close at slow_cold and fast_hot").
+The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 8.3, 6.2 and 10.9 fine steps at typical, slow_cold and fast_hot (loop_path and ed_range in the CI run of 5e7937f). Both parts are gate delays. TRIAL_OFFSET is one fixed number because they scaled roughly with the fine step over corners, which the fine step no longer does: trial_late_ns scales by 1.46 and 0.77 against typical, the fine step by 1.95 and 0.59. In the whole circuit it was right at fast_hot but 5 steps too long at slow_cold, and lock is still lost at both corners (failure note "Lock lost after close at slow_cold and fast_hot").
 
 The search takes the coarse bits first with the fine code at 128, then the eight fine bits, in 12 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 89 cycles (1.78 us) after pd falls, so a restart does not fit in 2 us.
 
 ## Behavioural plant
 
-tests/rtl/plant_tb.sv runs alnar_ctrl against a loop whose blocks act on edge times: the DTC phase and done from the held code, r_sampler and f_sampler from the edge table above, each excess-delay chain taking the code at its own entry edge, and the VTC adding u Delta to the f path. It uses the f path measured by loop_path (6.2 ns at u = 0, typical) and assumes a shortest excess delay of 1 ns at typical, which the measured path needs at slow_cold. The corner scalings are 1.67 (stages, units, sampler gates), 1.71 (f path) and a Delta of 5.1 fine steps at slow_cold, and 0.61, 0.62 and 5.4 at fast_hot. An injected pulse's f leaves the sampler 0.52, 0.68 and 0.40 ns later than a passed one at typical, slow_cold and fast_hot, as many fine steps beyond the plant's lag edge as loop_path's trial_late_ns is beyond the phase detector's. `make test` runs it through tests/rtl.test:
+tests/rtl/plant_tb.sv runs alnar_ctrl against a loop whose blocks act on edge times: the DTC phase and done from the held code, r_sampler and f_sampler from the edge table above, each excess-delay chain taking the code at its own entry edge, and the VTC adding u Delta to the f path. It uses the f path measured by loop_path (6.2 ns at u = 0, typical) and assumes a shortest excess delay of 1 ns at typical, which the measured path needs at slow_cold. The corner scalings are 1.67 (stages, units, sampler gates), 1.71 (f path) and a Delta of 5.1 fine steps at slow_cold, and 0.61, 0.62 and 5.4 at fast_hot: the plan's ratios, not the 3.5 and 7.0 that the transistors give. An injected pulse's f leaves the sampler 0.52, 0.68 and 0.40 ns later than a passed one at typical, slow_cold and fast_hot, as many fine steps beyond the plant's lag edge as loop_path's trial_late_ns is beyond the phase detector's. `make test` runs it through tests/rtl.test:
 
 | Case | typical | slow_cold | fast_hot |
 |---|---|---|---|

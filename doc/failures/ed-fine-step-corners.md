@@ -35,7 +35,7 @@ We returned to the inverter at mid-supply and kept only the new MIM sizes, becau
 
 The same deck showed that code 128 sat at only 0.44 to 0.46 of code 255, so the MSB step was 23 to 33 fine steps negative and the fine section was not monotonic. This was already so in the first cut, whose ed_range measured only codes 0 and 255. With b7 raised by a quarter, ed_range (signoff sim outside CI) read the MSB step at +8.7 to +13.2 steps, the lower seven loads now short. They were raised once more from that run, which brought it to -1.6 steps at slow_cold (signoff sim outside CI). ed_range now prints msb_step_lsb with the fine step and the unit delay over the fine step.
 
-On the circuit as committed (inverter at mid-supply, new MIM sizes), ed_range reads:
+On the circuit with these MIM sizes (inverter at mid-supply), ed_range read:
 
 | Corner | Fine step (ps) | Unit delay over fine step | MSB step (fine steps) | ed_min (ns) | ed_max (ns) | Run |
 |---|---|---|---|---|---|---|
@@ -45,3 +45,4 @@ On the circuit as committed (inverter at mid-supply, new MIM sizes), ed_range re
 
 The ratio is centred on 5 but spreads 4.15 to 6.61, against 5.0 within about 10%.
 
+The fine loads are now binary counts of one MIM square, and the fine ramp runs from vdda at every code (failure note "The fine code stepped the excess delay back at its carries"). The unit delay over the fine step is now 5.00, 3.45 and 6.93 at typical, slow_cold and fast_hot (ed_range in the CI run of 5e7937f): the small square carries more of the cap corner's dw, so the spread over corners is wider than above.
