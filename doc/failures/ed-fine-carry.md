@@ -30,17 +30,19 @@ Attempt 1 removed the step: fine 0 to 1 and 1 to 2 moved the delay by 1.4 and 1.
 
 ## Kept, and what it costs
 
-ed_range on the kept circuit (`signoff sim` outside CI, before commit):
+The kept circuit is attempt 3 with the wider precharge of the next section. In the CI run of 5e7937f:
 
 | | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| ed_min | 1.26 ns | 2.07 ns | 0.94 ns |
-| ed_max | 38.9 ns | 70.2 ns | 25.4 ns |
-| fine step | 51.9 ps | 101.5 ps | 30.5 ps |
-| unit delay over the fine step | 5.01 | 3.45 | 6.95 |
-| MSB step | +1.30 steps | +1.36 steps | +1.31 steps |
+| ed_fine_carry, smallest carry | +0.61 steps | +0.67 steps | +0.69 steps |
+| ed_min | 1.35 ns | 2.18 ns | 1.00 ns |
+| ed_max | 39.0 ns | 70.4 ns | 25.4 ns |
+| fine step | 52.0 ps | 101.6 ps | 30.6 ps |
+| unit delay over the fine step | 5.00 | 3.45 | 6.93 |
+| MSB step | +1.29 steps | +1.34 steps | +1.55 steps |
+| ed_headroom | 8.41 ns | 1.33 ns | 11.90 ns |
 
-The fine ramp now runs from vdda at every code, so the shortest delay grew by 0.5, 0.85 and 0.35 ns, and ed_headroom at slow_cold fell from 2.30 to 1.44 ns (loop_path). A unit square of 1.15 um carries a larger share of dw than the old loads, so the fine step spreads more over corners: the unit delay over the fine step is 3.45 to 6.95 against 4.15 to 6.61 before (fine_step in signoff/pending).
+The fine ramp now runs from vdda at every code, so the shortest delay grew by 0.60, 0.96 and 0.42 ns, and ed_headroom at slow_cold fell from 2.30 to 1.33 ns. A unit square of 1.15 um carries a larger share of dw than the old loads, so the fine step spreads more over corners: the unit delay over the fine step is 3.45 to 6.93 against 4.15 to 6.61 before (fine_step in signoff/pending). At the five crossed corners every carry steps forward too (0.36 steps at the least, doc/crossed_corners.md).
 
 ## Seen on the way: the code capture
 
