@@ -6,10 +6,10 @@ excess_delay width jitter, estimated from .noise
 * The path is the loop's coarse code at the corner (5, 1 and 11 at typical, slow_cold and
 * fast_hot) and fine 64, with ramp times taken from ed_range and, for the fine ramp, from ed_steps
 * (fine 64 less fine 0, plus an estimate of 0.5, 0.85 and 0.35 ns for the fine ramp at fine 0
-* at typical, slow_cold and fast_hot). The fine stage's sinks are the
-* coarse stage's source and degeneration with a switch in their tail, whose 0.6 kohm is left out.
-* The bias is made noiseless here, so the noise of the two vbn nets is not included. r and f are
-* uncorrelated, so the width jitter is sqrt(2) times one path.
+* at typical, slow_cold and fast_hot). The fine stage's sinks are the coarse stage's source and
+* degeneration with a switch in their tail, whose 0.6 kohm is left out. The bias is made noiseless
+* here, so the noise of the two vbn nets is not included. r and f are uncorrelated, so the width
+* jitter is sqrt(2) times one path.
 
 .option sparse
 
