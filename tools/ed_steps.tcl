@@ -95,7 +95,7 @@ proc ed_steps::clear_pwl {starts} {
 # whole code, and each carry in fine steps of its own chain. Prints missing_passes instead of any
 # figure when a pass has no r_out edge.
 proc ed_steps::control {codes} {
-    starts $codes 0
+    starts $codes 0 ;# refuses codes out of range or out of order; the times are not used here
     set lines [list ".control" "run" "let half = vdd_c/2" "compose codes values [join $codes]" \
         "let passes = 2*length(codes)" "let delay = vector(passes)" "let missing = 0" ""]
     lappend lines [string trim {
