@@ -276,25 +276,39 @@ module alnar_ctrl #(
     return next;
   endfunction
 
-  bank_t rise_bank, fall_bank;
+  bank_t rise_bank, fall_bank, rise_next, fall_next;
   logic  bank_reset;
 
   assign bank_reset = pd | ~track;
+  assign rise_next = advance(fall_bank, therm, lead, lag, search_fine);
+  assign fall_next = advance(rise_bank, therm, lead, lag, search_fine);
+
+  // The fine code leaves through one XOR of a register on each edge of done and the searched code,
+  // so that it settles a clock-to-output and an XOR after each toggle. A mux on done behind the
+  // banks took 4.9 ns at the slow corner, which is later than r enters the excess delay.
+  logic [7:0] search_gray, out_rise, out_fall;
+
+  assign search_gray = to_gray(search_fine);
 
   always_ff @(posedge done or posedge bank_reset)
-    if (bank_reset) rise_bank <= '0;
-    else            rise_bank <= advance(fall_bank, therm, lead, lag, search_fine);
+    if (bank_reset) begin
+      rise_bank <= '0;
+      out_rise <= '0;
+    end else begin
+      rise_bank <= rise_next;
+      out_rise <= to_gray(rise_next.fine) ^ search_gray ^ out_fall;
+    end
 
   always_ff @(negedge done or posedge bank_reset)
-    if (bank_reset) fall_bank <= '0;
-    else            fall_bank <= advance(rise_bank, therm, lead, lag, search_fine);
+    if (bank_reset) begin
+      fall_bank <= '0;
+      out_fall <= '0;
+    end else begin
+      fall_bank <= fall_next;
+      out_fall <= to_gray(fall_next.fine) ^ search_gray ^ out_rise;
+    end
 
-  // The muxes follow done, so they may show the older bank for a gate delay after a toggle.
-  logic [1:0] latest_stage;
-  logic [7:0] latest_fine;
-
-  assign latest_stage = done ? rise_bank.stage : fall_bank.stage;
-  assign latest_fine = done ? rise_bank.fine : fall_bank.fine;
+  // The mux follows done, so it may show the older bank for a gate delay after a toggle.
   assign loop_code = done ? rise_bank.code : fall_bank.code;
   assign at_end = rise_bank.at_end | fall_bank.at_end;
 
@@ -312,10 +326,7 @@ module alnar_ctrl #(
     else             pass_gray_fall <= ~pass_gray_fall;
 
   // EXCESS-DELAY CODE
-  logic [7:0] fine_binary;
-
-  assign fine_binary = (track && latest_stage != 2'd0) ? latest_fine : search_fine;
-  assign fine = to_gray(fine_binary);
+  assign fine = search_gray ^ out_rise ^ out_fall;
   assign coarse = coarse_code;
 
 endmodule
