@@ -3,7 +3,7 @@ CONFIG := signoff/alnar.toml
 BUILD := build
 RTL := rtl/alnar_ctrl.sv rtl/alnar_ctrl_cosim.sv
 
-.PHONY: all rtl layout test signoff convert line-benches ed-steps disturbances overrange lostedge pdmid crossed cpu clean
+.PHONY: all rtl layout test signoff convert line-benches ed-steps ed-capture logic-delay disturbances overrange lostedge pdmid crossed cpu clean
 
 all: rtl
 
@@ -40,6 +40,14 @@ line-benches:
 ed-steps:
 	tclsh tools/ed_steps.tcl
 
+# GENERATED EXCESS-DELAY CAPTURE BENCH (ed_capture)
+ed-capture:
+	tclsh tools/ed_capture.tcl
+
+# LOGIC DELAYS for the whole-circuit decks' d_cosim model, from the kit's cells
+logic-delay:
+	tclsh tools/logic_delay.tcl | tee $(BUILD)/logic_delay.txt
+
 # MAIN JOB: the whole circuit waking up and converting at typical
 convert: rtl
 	$(SIGNOFF) sim $(CONFIG) wakeup --corner typical
@@ -52,7 +60,7 @@ overrange lostedge pdmid: rtl
 	  --out $(BUILD)/$@ | tee $(BUILD)/$@.txt
 
 # CROSSED CORNERS, recorded in doc/crossed_corners.md
-CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range ed_steps loop_path
+CROSSED_BENCHES := bias_startup vtc_linearity vtc_line pd_window dtc_tdc ed_range ed_steps ed_capture loop_path
 
 crossed: rtl
 	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j 4 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt

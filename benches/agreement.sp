@@ -33,7 +33,12 @@ cvref vref 0 2p
 
 xadc vin vref clk pd code0 code1 code2 code3 code4 valid vdda 0 vddd 0 alnar
 .include circuits/alnar.spice
+* Every logic output settles the synthesised logic's longest path after its clock edge, from
+* `tclsh tools/logic_delay.tcl` at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. The supply tells
+* the three corners apart.
+.param logic_delay={vdd < 1.7 ? 1.75n : (vdd > 1.9 ? 0.51n : 0.81n)}
 .model alnar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alnar_ctrl.vvp"]
++ delay={logic_delay}
 
 * LOADS
 ccode0 code0 0 10f
@@ -47,7 +52,9 @@ cvalid valid 0 10f
 * wake-up at typical from 845 s to 488 s of CPU with the same supply current to 0.05%. The tolerance
 * cut a 0.5 us copy of the agreement deck by 19%; its effect on the codes has not been compared.
 .option reltol=2e-3 klu
-.tran {tperiod} {tend}
+* Steps are held to 250 ps. With ngspice's own step control a 0.48 ns step across a fine ramp's
+* trip point flipped both excess-delay chains' start latches at once and lost a search trial.
+.tran {tperiod} {tend} 0 250p
 .meas tran bench_period trig v(clk) val={vddd/2} rise=2 targ v(clk) val={vddd/2} rise=3
 
 * One row a clock period, 5 ns after the outputs change on the falling edge. The quit keeps batch
