@@ -274,63 +274,18 @@ proc ed_capture::deck {} {
     variable changes
     variable pairs
     set starts [starts $changes 3.0]
-    array set e [ed_steps::pass_edges]
     set lines [list "excess_delay code changed shortly before r, both chains" $stamp ""]
     lappend lines [string trim {
 * The excess delay as its instance in alnar sees it, as in ed_steps, with every code pin moved by
 * its own source. Each change arrives at the kit buffers' inputs its setup before r reaches the
-* sampler's NOR, which is the way alnar_ctrl's code meets r in the loop.
-
-* SUPPLIES
-vdda vdda 0 {vdd}
-vlo lo 0 0
-vrst rst_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-rrst rst_s rst_in 500
-xbuf_rst rst_in 0 0 vdda vdda rst sky130_fd_sc_hd__buf_4
-xbias vdda 0 0 ib_ramp ib_line ib_ed bias
-xload_ramp ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_line ib_line ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_ib_ed ib_ed 0 30f
-
-* CODE PINS}]
+* sampler's NOR, which is the way alnar_ctrl's code meets r in the loop.}] "" [ed_steps::supplies] \
+        "" "* CODE PINS"
     foreach pin {c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0} {
         lappend lines "v$pin ${pin}_s 0 [bit_pwl $changes $starts $pin]" \
             "r$pin ${pin}_s ${pin}_in 500" \
             "xbuf_$pin ${pin}_in 0 0 vdda vdda $pin sky130_fd_sc_hd__buf_1"
     }
-    lappend lines "" "* INPUTS" \
-        "vr r_s 0 [ed_steps::input_pwl $starts $e(r_rise) $e(inputs_fall)]" \
-        "vf f_s 0 [ed_steps::input_pwl $starts $e(f_rise) $e(inputs_fall)]" \
-        "vclr clear_s 0 [ed_steps::clear_pwl $starts]" \
-        "rr r_s r_n 500" "rf f_s f_n 500" "rclr clear_s clear_n 500" \
-        "xnor_r lo r_n r_in vdda 0 drive_nor2" \
-        "xnor_f lo f_n f_in vdda 0 drive_nor2" \
-        "xclear_inv clear_n clear vdda 0 drive_inv" \
-        "cw_r_in r_in 0 10f" "cw_f_in f_in 0 10f" "cw_clear clear 0 20f"
-    lappend lines "" [string trim {
-* The sampler's output NOR (tdc_sampler_nor2, wn=1 wp=4) and clear inverter (wn=1 wp=2), which this
-* bench does not instantiate whole.
-.subckt drive_nor2 a b y vdda vssa
-xpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb y b mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends drive_nor2
-.subckt drive_inv a y vdda vssa
-xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends drive_inv
-
-* DEVICE UNDER TEST
-xd vdda 0 ib_ed rst 0 clear r_in f_in c3 c2 c1 c0 g7 g6 g5 g4 g3 g2 g1 g0 r_out f_out excess_delay
-xlr r_out 0 0 vdda vdda nr sky130_fd_sc_hd__inv_1
-xlf f_out 0 0 vdda vdda nf sky130_fd_sc_hd__inv_1
-cw_r r_out 0 15f
-cw_f f_out 0 15f
-
-* Gear, as in ed_match: the code changes stop trapezoidal integration.
-.option method=gear
-.option klu}]
+    lappend lines "" [ed_steps::drive $starts]
     lappend lines ".tran 20p [lindex $starts end]n" ".csparam vdd_c={vdd}" \
         ".save v(r_in) v(r_out) v(f_in) v(f_out)" ""
     lappend lines [control $changes $pairs] ".end"

@@ -177,20 +177,9 @@ proc ed_steps::synthetic {codes delays} {
         ".tran 10p [lindex $starts end]n" ".csparam vdd_c={vdd}" [control $codes] ".end"] \n]\n
 }
 
-proc ed_steps::deck {} {
-    variable stamp
-    variable codes
-    set starts [starts $codes 3.0]
-    set stop [lindex $starts end]
-    array set e [pass_edges]
-    set lines [list "excess_delay fine code stepped through every carry, both chains" $stamp ""]
-    lappend lines [string trim {
-* The excess delay as its instance in alnar sees it: ib_ed from the bias cell, every code pin from
-* a kit buf_1 with the fine code Gray-coded as alnar_ctrl drives it, r and f from the sampler's
-* output NORs, clear from the sampler's inverter, and a kit inverter and 15 fF on each output for
-* the VTC's input and its wire. Coarse code 0. Each fine code runs two passes, so r goes through
-* each chain once; the delay is from r into the block to r out of it.
-
+# Supplies, reset and bias, as the excess delay's instance in alnar sees them
+proc ed_steps::supplies {} {
+    return [string trim {
 * SUPPLIES
 vdda vdda 0 {vdd}
 vlo lo 0 0
@@ -200,19 +189,13 @@ xbuf_rst rst_in 0 0 vdda vdda rst sky130_fd_sc_hd__buf_4
 xbias vdda 0 0 ib_ramp ib_line ib_ed bias
 xload_ramp ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_line ib_line ib_line vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_ib_ed ib_ed 0 30f
+cw_ib_ed ib_ed 0 30f}]
+}
 
-* CODE PINS
-xbuf_c3 lo 0 0 vdda vdda c3 sky130_fd_sc_hd__buf_1
-xbuf_c2 lo 0 0 vdda vdda c2 sky130_fd_sc_hd__buf_1
-xbuf_c1 lo 0 0 vdda vdda c1 sky130_fd_sc_hd__buf_1
-xbuf_c0 lo 0 0 vdda vdda c0 sky130_fd_sc_hd__buf_1}]
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
-        lappend lines "vg$bit g${bit}_s 0 [bit_pwl $codes $starts $bit]" \
-            "rg$bit g${bit}_s g${bit}_in 500" \
-            "xbuf_g$bit g${bit}_in 0 0 vdda vdda g$bit sky130_fd_sc_hd__buf_1"
-    }
-    lappend lines "" "* INPUTS" \
+# r, f and clear through the sampler's drivers, the device under test and its loads
+proc ed_steps::drive {starts} {
+    array set e [pass_edges]
+    set lines [list "* INPUTS" \
         "vr r_s 0 [input_pwl $starts $e(r_rise) $e(inputs_fall)]" \
         "vf f_s 0 [input_pwl $starts $e(f_rise) $e(inputs_fall)]" \
         "vclr clear_s 0 [clear_pwl $starts]" \
@@ -220,7 +203,7 @@ xbuf_c0 lo 0 0 vdda vdda c0 sky130_fd_sc_hd__buf_1}]
         "xnor_r lo r_n r_in vdda 0 drive_nor2" \
         "xnor_f lo f_n f_in vdda 0 drive_nor2" \
         "xclear_inv clear_n clear vdda 0 drive_inv" \
-        "cw_r_in r_in 0 10f" "cw_f_in f_in 0 10f" "cw_clear clear 0 20f"
+        "cw_r_in r_in 0 10f" "cw_f_in f_in 0 10f" "cw_clear clear 0 20f"]
     lappend lines "" [string trim {
 * The sampler's output NOR (tdc_sampler_nor2, wn=1 wp=4) and clear inverter (wn=1 wp=2), which this
 * bench does not instantiate whole.
@@ -245,6 +228,32 @@ cw_f f_out 0 15f
 * Gear, as in ed_match: the code changes stop trapezoidal integration.
 .option method=gear
 .option klu}]
+    return [join $lines \n]
+}
+
+proc ed_steps::deck {} {
+    variable stamp
+    variable codes
+    set starts [starts $codes 3.0]
+    set stop [lindex $starts end]
+    set lines [list "excess_delay fine code stepped through every carry, both chains" $stamp ""]
+    lappend lines [string trim {
+* The excess delay as its instance in alnar sees it: ib_ed from the bias cell, every code pin from
+* a kit buf_1 with the fine code Gray-coded as alnar_ctrl drives it, r and f from the sampler's
+* output NORs, clear from the sampler's inverter, and a kit inverter and 15 fF on each output for
+* the VTC's input and its wire. Coarse code 0. Each fine code runs two passes, so r goes through
+* each chain once; the delay is from r into the block to r out of it.}] "" [supplies] "" [string trim {
+* CODE PINS
+xbuf_c3 lo 0 0 vdda vdda c3 sky130_fd_sc_hd__buf_1
+xbuf_c2 lo 0 0 vdda vdda c2 sky130_fd_sc_hd__buf_1
+xbuf_c1 lo 0 0 vdda vdda c1 sky130_fd_sc_hd__buf_1
+xbuf_c0 lo 0 0 vdda vdda c0 sky130_fd_sc_hd__buf_1}]
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend lines "vg$bit g${bit}_s 0 [bit_pwl $codes $starts $bit]" \
+            "rg$bit g${bit}_s g${bit}_in 500" \
+            "xbuf_g$bit g${bit}_in 0 0 vdda vdda g$bit sky130_fd_sc_hd__buf_1"
+    }
+    lappend lines "" [drive $starts]
     lappend lines ".tran 20p ${stop}n" ".csparam vdd_c={vdd}" ".save v(r_in) v(r_out)" ""
     lappend lines [control $codes] ".end"
     return [join $lines \n]\n
