@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before any circuit was designed, by reviewers who saw only the
 specification, its limits and the plan. A second set of cases came later from a reading of the plan
 (C1 to C4). The first whole circuit was reviewed when it converted at typical (F1 to F10), and the
-plan as revised from that review was read once more (G1 to G4). V1 was found later by a bench. Each row gives the failing case,
+plan as revised from that review was read once more (G1 to G4). V1 was found later by a bench. The corners
+work was reviewed when the loop had closed at typical only (H1 to H5), and the plan revised from
+that review was read again (J1 to J4). Each row gives the failing case,
 its fix, and the run that covers it. Status says what that run shows today; the figures are in the
 README.
 
@@ -285,6 +287,65 @@ README.
        fast_hot 5.590 and 5.606 ns). The delay at u = 16 less the widest pulse and the clear is therefore not needed
        for a correct capture. From loop_path at slow_cold that margin would be -3.5 ns (20 ns less
        fpath_ns 16.4 ns less r_high_ns 7.2 ns). The swap toggle's master had no reset, so the
-       first pass after rst took either chain; it is now reset with the slave. Open: in the whole
-       circuit at slow_cold the chain that took r kept the old code after a code change that
-       the chain taking f took (ed_code_capture in signoff/pending).
+       first pass after rst took either chain; it is now reset with the slave. The capture after a
+       code change is H1 to H3.
+   * - H1
+     - The excess delay's code latch cannot write a rising bit at slow_cold against its always-on
+       keeper.
+     - serious
+     - A keeper that is cut while the latch is open.
+     - Row ed_code_capture (bench ed_capture), every corner: the circuit before the fix read 495
+       steps at slow_cold; with H1 to H3 it reads 0.22, 0.11 and 0.36 steps
+       (doc/failures/ed-code-capture.md).
+   * - H2
+     - The whole-circuit decks delay every logic output by ngspice's default 1 ns.
+     - serious
+     - The logic's delay at each corner set from the kit's cells, and the path from done to the
+       excess delay's latches counted.
+     - Built: tools/logic_delay.tcl times the synthesised logic with OpenSTA. Its path from done
+       to the fine pins was 2.11, 4.88 and 1.24 ns, longer than r's entry at slow_cold, so the fine
+       code now leaves through one XOR of edge registers (0.81, 1.75 and 0.51 ns), which the decks
+       give d_cosim. The fine pins then settle 0.37 to 0.56 ns before r leaves the sampler at
+       fast_hot (a copy of the wakeup deck with those nodes saved, outside CI); ed_capture moves
+       the fine code 0.3 ns before r.
+   * - H3
+     - The fine bits could be latched later, at the end of the coarse ramp.
+     - minor
+     - Fine latches open until the coarse ramp ends.
+     - Built, because the fine code's setup before r is 0.3 to 0.5 ns at the extreme corners. The
+       fine ramp is now held at vdda until the coarse ramp ends, so that its load switches cannot
+       move its charge while it floats; ed_headroom at slow_cold falls to 1.22 ns.
+   * - H4
+     - A search trial is lost on about 100 ps of numerical difference.
+     - serious
+     - Find the race in the trial's edges and give it 0.5 ns at every corner.
+     - Open, see the README. The wake-up at reltol 1e-3 and 2e-3 is not run.
+   * - H5
+     - The line's current is set by its clears and input devices, and its starvers are in triode.
+     - serious
+     - Bias boost during the wait only, the DTC edge stopped at its tap, node capacitance toward the
+       matching floor.
+     - Not built. active_power and full_scale_ratio stay in signoff/pending.
+   * - J1
+     - A 16-cycle wait leaves no room for a restart within 2 us.
+     - serious
+     - 2 + W + 2T(S + 2) + 19 at most 100 cycles, and each local bias net printed at the end of
+       the wait.
+     - Not built. The wait is 32 cycles and valid comes at 1.78 us with no restart.
+   * - J2
+     - The width jitter misses the sndr row at fast_hot.
+     - serious
+     - Lower jitter by stage design, budget both chains, width noise from ed_noise into the model.
+     - Not built. Row ed_jitter stays unmet at typical and fast_hot; the model is not built.
+   * - J3
+     - At slow_cold and u = 16 the excess delay is shorter than the pulse it carries.
+     - minor
+     - Per-edge capture margins stated: the code settled before r's latch closes and held until
+       f's latch closes.
+     - ed_capture moves the code 0.3 ns (fine) and 1.0 ns (coarse) before r, in both swap states,
+       with no wrong capture at any corner.
+   * - J4
+     - The full-scale window must budget gain and offset together.
+     - serious
+     - A working window of 0.94 to 1.13 with the r/f offset printed at every corner.
+     - Not built. Row full_scale_ratio stays unmet.

@@ -116,16 +116,18 @@ Runs that CI does not make are make targets whose results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossed` | each block's shortest bench, ed_steps and loop_path at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
+| `make crossed` | each block's shortest bench, ed_steps, ed_capture and loop_path at five crossed corners (benches/crossed.toml) | doc/crossed_corners.md |
 | `make overrange`, `make lostedge`, `make pdmid` | the whole circuit through a disturbance, at typical, slow_cold and fast_hot | doc/disturbances.md (overrange and lostedge run at typical only; pdmid not run) |
 | `make cpu` | the wake-up run's CPU accounting | doc/disturbances.md |
 | `make line-benches` | regenerates benches/dtc_tdc.sp and benches/array_inl.sp from tools/line_benches.tcl | |
 | `make ed-steps` | regenerates benches/ed_steps.sp from tools/ed_steps.tcl | |
+| `make ed-capture` | regenerates benches/ed_capture.sp from tools/ed_capture.tcl | |
+| `make logic-delay` | synthesises alnar_ctrl with Yosys and times it with OpenSTA at three Liberty corners (tools/logic_delay.tcl); the whole-circuit decks take d_cosim's delay from it | build/logic_delay.txt |
 | `make layout` | draws delay_array in Magic into build/layout/ | |
 
 ## Tools
 
-The project needs the `signoff` command, which judges every row of the specification: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Verilator, Tcl 8.6 with tcllib, GNU make, Magic (the array's layout), Netgen and KLayout (run by `signoff` for LVS and DRC), KLayout's Python module (the layout picture only), and the sky130A PDK under PDK_ROOT. Yosys and OpenROAD-flow-scripts are checked by CI for the flow work that follows.
+The project needs the `signoff` command, which judges every row of the specification: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, Verilator, Tcl 8.6 with tcllib, GNU make, Magic (the array's layout), Netgen and KLayout (run by `signoff` for LVS and DRC), KLayout's Python module (the layout picture only), and the sky130A PDK under PDK_ROOT. Yosys and OpenSTA time the logic for the whole-circuit decks (`make logic-delay`), and OpenROAD-flow-scripts is checked by CI for the flow work that follows.
 
 ## Files
 
@@ -135,7 +137,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | layout/ | delay_array.tcl, the Magic script that draws the DTC/TDC array from the PDK's device generators |
 | rtl/ | alnar_ctrl.sv and its vector wrapper for d_cosim |
 | benches/ | ngspice testbenches; disturbances/ holds the long runs, crossed.toml the crossed corners |
-| tools/ | measurement scripts (INL, code records, f arrival), the tracking recurrence, and the generators of the line benches and of ed_steps |
+| tools/ | measurement scripts (INL, code records, f arrival), the tracking recurrence, the logic's timing, and the generators of the line benches, ed_steps and ed_capture |
 | tests/ | tcltest cases for the measurements and the logic, planted faults in faults/ |
 | signoff/ | the sign-off configurations (alnar.toml for the whole design, delay_array.toml for the drawn array), the locked limits and the pending list |
 | doc/ | design review table, tracking analysis, disturbance and crossed-corner records, design failure notes, the layout picture and its script |

@@ -20,7 +20,7 @@ The fine code has 8 bits (fine[7:0]), Gray-coded on the wires. The feed-forward 
 
 ## Edge plan
 
-Power-down release, the search, the lock monitor and the output register (code, valid) run on the falling clock edge. Tracking runs on the toggles of done, so that its sampling and its new code keep their place in the loop's own pass when the loop moves against the clock, as it does for two passes after every input step. done toggles once a pass, at the start of the TDC phase, so tracking has two register banks, one clocked on each edge of done, each taking its state from the other. Nothing in the data path is muxed on done. Only the outputs are, and they may show the older bank for a gate delay after a toggle, well before the excess delay takes the code.
+Power-down release, the search, the lock monitor and the output register (code, valid) run on the falling clock edge. Tracking runs on the toggles of done, so that its sampling and its new code keep their place in the loop's own pass when the loop moves against the clock, as it does for two passes after every input step. done toggles once a pass, at the start of the TDC phase, so tracking has two register banks, one clocked on each edge of done, each taking its state from the other. Nothing in the data path is muxed on done. The fine code leaves through one XOR per bit of a register on each edge of done and the searched code, so it settles a clock-to-output and an XOR after a toggle. Only the code passed to the clock domain is muxed on done, and it may show the older bank for a gate delay after a toggle.
 
 At a toggle of done, therm still holds the code of the pulse before (it is written when the sample is taken, near the f edge leaving the sampler, and held through the next DTC phase). lead and lag are sampled at the same toggle. The new code is taken by the pass that leaves the sampler just after the toggle, each chain at its own entry edge (r_sampler, f_sampler). The code must therefore be settled before r_sampler and stay until f_sampler has entered.
 
@@ -35,14 +35,16 @@ We measured the sampler's edges against done in a copy of the loop_path deck (u 
 | f into the phase detector to f_sampler | 3.23 ns | 4.77 ns | 2.50 ns |
 | f into the phase detector to lead or lag | 0.40 ns | 0.60 ns | 0.34 ns |
 
-The sampler's gates scale by 1.56 and 0.74 against typical, less than the plan's 1.67 and 0.61 for units and stages. The path from a toggle of done to the excess delay's code inputs (input bridge 10 ps, half of the output bridge's 100 ps edge, a kit buf_1) is about 0.2 ns, scaled with the corner here. The margins are then:
+The sampler's gates scale by 1.56 and 0.74 against typical, less than the plan's 1.67 and 0.61 for units and stages.
 
-| Margin | typical | slow_cold (x1.67) | slow_cold, measured | fast_hot (x0.61) | fast_hot, measured |
-|---|---|---|---|---|---|
-| code settled before r enters | 1.17 ns | 1.95 ns | 1.81 ns | 0.71 ns | 0.85 ns |
-| code held after f enters, steady state | 14.8 ns | 11.4 ns | 11.9 ns | 16.9 ns | 16.5 ns |
+The code reaches the inputs of the kit buffers at the excess delay's pins after the logic's own path from the toggle and the output bridge (60 ps). The logic's path is timed by tools/logic_delay.tcl on the synthesised netlist (0.81, 1.75 and 0.51 ns at typical, slow_cold and fast_hot), and the whole-circuit decks give d_cosim the same delay. Each chain latches the coarse code and its tag at its entry edge, and the fine code at the end of its coarse ramp, which moves the fine code's deadline later by the coarse ramp (7.6 ns at coarse 7, the searched coarse code at fast_hot, in the saved nodes below). The coarse code changes only during the search, at least 10 ns before a trial. The margins are then:
 
-The fast_hot setup margin is below the 1 ns that the plan requires and is kept as an open failure. Only the sampler's relaunch separates done from r_sampler, so the cure is a later done or a later capture in the excess delay, not a change in the logic.
+| Margin | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| fine code at the pin buffers before r enters | 0.50 ns | 0.33 ns | 0.45 ns |
+| code held after f enters, steady state | 14.8 ns | 11.9 ns | 16.5 ns |
+
+The first row takes done to r_sampler from the table above (code 0 held). In a copy of the wakeup deck at fast_hot with these nodes saved (bac5357 before the step limit, outside CI) the fine pins settled 0.37 to 0.56 ns before r_sampler. ed_capture moves the fine code 0.3 ns before r and the coarse code 1.0 ns before r, in both swap states, and checks the delays against the same change made 6 ns before r (row ed_code_capture). The plan's 1 ns before r entering is therefore no longer the fine code's deadline; the plant (below) still measures against r's entry.
 
 Because done and lag are both tied to the pulse, the decision seen at done(k) is that of arrival k when lag has settled by then, and that of arrival k-1 otherwise. done comes (2 - e - u) Delta + 1.1 ns after lag at typical, so the decision is one pass older above about 5 LSB. The recurrence below takes this into account. Near that input, lag can change as done samples it. Either value is a valid decision, so the synchroniser a clean crossing would need is not fitted.
 

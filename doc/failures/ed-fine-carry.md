@@ -46,7 +46,7 @@ The fine ramp now runs from vdda at every code, so the shortest delay grew by 0.
 
 ## Seen on the way: the code capture
 
-On its first schedule ed_steps changed the code 2 ns before r. At slow_cold chain a, which takes r on the first pass of each code, then missed every Gray bit that rose: its carries read 0.00 steps at fine 0 to 1, 3 to 4 and 7 to 8, where one bit rises and none falls. Its nodes, saved in a copy of that deck, show why: g0 from the kit buf_1 stopped at 1.37 V while both chains' code latches were open, and latch a's q crept from 0.3 to 0.94 V over 2.5 ns against the latch's always-on keeper, so it closed on the old bit when r arrived. The bench now changes the code 6 ns before r, so that it measures the step and not the capture; the capture is the open item ed_code_capture.
+On its first schedule ed_steps changed the code 2 ns before r. At slow_cold chain a, which takes r on the first pass of each code, then missed every Gray bit that rose: its carries read 0.00 steps at fine 0 to 1, 3 to 4 and 7 to 8, where one bit rises and none falls. Its nodes, saved in a copy of that deck, show why: g0 from the kit buf_1 stopped at 1.37 V while both chains' code latches were open, and latch a's q crept from 0.3 to 0.94 V over 2.5 ns against the latch's always-on keeper, so it closed on the old bit when r arrived. The bench now changes the code 6 ns before r, so that it measures the step and not the capture. The capture is mended and has its own bench (doc/failures/ed-code-capture.md).
 
 ## The fine ramp's recharge
 

@@ -74,3 +74,7 @@ Open. TRIAL_OFFSET does not restore lock at either corner. The next steps are:
 - the excess delay's code capture timed against its steering and chain swap in a block deck, with a code change at the measured 1.1 ns before r
 - the trial's lateness measured in the whole circuit at each corner, from the first passes after close, before it is trusted in fine steps
 - the go wait itself taken out of the trial, for example a set of the f latch that a trial's f does not have to wait for, so that only the phase detector's part (0.12 to 0.24 ns) is left
+
+## Outcome
+
+Three faults lay under the lost lock, none of them in the tracking logic's arithmetic. The excess delay's code latches could not write a rising bit at slow_cold, and the logic's real path from done to the fine pins was longer than the time to r's entry (doc/failures/ed-code-capture.md). With those mended, the search at fast_hot still ended 25 fine steps short, because trials near the lag edge were lost to the simulator's step (doc/failures/search-trial-lost.md). With all three fixes the wake-up holds valid from 1.78 us at typical, slow_cold and fast_hot, with settled codes of 7.25, 8.31 and 6.19 for 8 LSB (`signoff sim signoff/alnar.toml wakeup` on f5a603e, outside CI; the README has the CI run). TRIAL_OFFSET was left at 9, and the f arrival still wanders by more than 0.5 ns at typical and slow_cold (f_wander in signoff/pending).
