@@ -24,9 +24,9 @@ README.
        and its shortest code is too long at slow_cold.
      - serious
      - Coarse section (4 bits, 2 ns) and fine section (7 bits, 50 ps, Gray-coded).
-     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 1.00 to 2.18 ns and 25 to 70 ns
-       on the bias cell's current (CI run of 5e7937f). Row wakeup: the search finds a code at every corner, but
-       at slow_cold only at its second pass (valid 2.40 us after release, unmet).
+     - Rows ed_min and ed_max (bench ed_range) at every corner: met, 1.06 to 2.30 ns and 26 to 72 ns
+       on the bias cell's current (CI run of fe9c817). Row wakeup: the first search finds its code at
+       every corner, valid at 1.78 us.
    * - R2
      - The f detector's lvt pair leaves its common-mode range at slow_cold for a 0.9 V span.
      - serious
@@ -106,13 +106,13 @@ README.
      - A binary fine section puts a 20 ps step at a carry.
      - minor
      - Both paths on one shared current, r/f difference at most 2 ps over the codes in use.
-     - Row ed_match at every corner: met at typical (1.50 ps), unmet at slow_cold and fast_hot (4.20
-       and 10.92 ps, CI run of 5e7937f); the chains are swapped each cycle, see F6.
+     - Row ed_match at every corner: met at typical (1.50 ps), unmet at slow_cold and fast_hot (4.14
+       and 12.03 ps, CI run of fe9c817); the chains are swapped each cycle, see F6.
    * - V1
      - Fine carries stepped the excess delay back: the ramp's switch shared a 0 V node.
      - serious
      - Tail-switched sinks held at vdda; binary counts of one MIM square.
-     - Row ed_fine_carry (ed_steps), every corner: met, 0.61 to 0.69 steps.
+     - Row ed_fine_carry (ed_steps), every corner: met, 0.64 to 0.76 steps (CI run of fe9c817).
    * - m5
      - The circulating pulse is the whole DTC output, so the VTC output reaches 33 LSB.
      - minor
@@ -193,8 +193,8 @@ README.
      - Built in rtl/alnar_ctrl.sv (feed-forward of five fine steps an LSB plus one repeat of the
        code's last change, 8 fine bits). The behavioural plant (make test) holds a -6 dBFS tone at
        1 MHz and 200 kHz with no slipped cycle at three corner scalings, peak arrival 1.1, 2.1 and
-       0.4 ns at 1 MHz. Open: the unit delay over the fine step is 5.00, 3.45 and 6.93 on
-       transistors (bench ed_range, CI run of 5e7937f), listed as fine_step; not yet run with a tone on transistors
+       0.4 ns at 1 MHz. Open: the unit delay over the fine step is 4.99, 3.45 and 6.93 on
+       transistors (bench ed_range, CI run of fe9c817), listed as fine_step; not yet run with a tone on transistors
        or in the model (tracking_slew).
    * - F6
      - The excess delay's f-minus-r error spreads 11.5 ps over the codes with no mismatch, from
@@ -203,8 +203,8 @@ README.
      - r and f chains swapped on alternate passes, own code drivers per chain, ed_match swept over
        the width.
      - Row ed_match (bench ed_match: fine codes 0, 127, 128 and 255 at the corner's coarse code,
-       widths 0 to 17 LSB, each on both chain assignments): 1.50, 4.20 and 10.92 ps at typical,
-       slow_cold and fast_hot in the CI run of 5e7937f, met at typical. The swap is built. The growth
+       widths 0 to 17 LSB, each on both chain assignments): 1.50, 4.14 and 12.03 ps at typical,
+       slow_cold and fast_hot in the CI run of fe9c817, met at typical. The swap is built. The growth
        with the width at fine 255 was the fine ramp's recharge, removed by a wider precharge
        (doc/failures/ed-match-fine-255.md); fine 127 and 128 at slow_cold and fine 0 at fast_hot,
        both with a width of 6 LSB, set what is left.
@@ -231,9 +231,9 @@ README.
        delay at full scale.
      - serious
      - Shortest excess delay set from the measured f path, or a shorter f path.
-     - Row ed_headroom (bench loop_path) at every corner: met, 8.41, 1.33 and 11.90 ns at typical,
-       slow_cold and fast_hot in the CI run of 5e7937f (f path 10.2, 16.4 and 7.1 ns). ed_min is
-       1.35, 2.18 and 1.00 ns and ed_max 39.0, 70.4 and 25.4 ns (bench ed_range).
+     - Row ed_headroom (bench loop_path) at every corner: met, 8.34, 1.22 and 11.84 ns at typical,
+       slow_cold and fast_hot in the CI run of fe9c817 (f path 10.2, 16.4 and 7.1 ns). ed_min is
+       1.41, 2.30 and 1.06 ns and ed_max 39.4, 72.5 and 25.6 ns (bench ed_range).
    * - F10
      - After the loop closes the f arrival wanders by several ns for more than 60 cycles, because
        the searched code is about ten fine steps off the closed loop's.
@@ -245,8 +245,8 @@ README.
        through the clock gate (loop_path trial_late_ns 0.49, 0.72 and 0.38 ns), not because of the
        early-f path. The logic therefore starts the closed loop TRIAL_OFFSET = 9 fine codes beyond
        the searched code: f_wander at typical fell from 1.54 ns (CI run of dc93c28) to 0.81 ns
-       (signoff sim on fb687d7, outside CI). At slow_cold and fast_hot valid still drops after
-       close (doc/failures/loop-lock-after-close.md).
+       (signoff sim on fb687d7, outside CI). With H1 to H4 the loop holds after close at every
+       corner, and f_wander is 0.70, 1.80 and 0.49 ns, met at fast_hot only (CI run of fe9c817).
    * - G1
      - The feed-forward starts 5u fine steps off after every search unless the integral is loaded
        with the searched code plus the feed-forward of the first returned code.
@@ -256,7 +256,7 @@ README.
        the searched code and the second loads the integral with it plus the feed-forward of the
        first returned code. Plant wakes at 1, 8 and 15 LSB find the code on the first search at
        three corner scalings, and a restart after an over-range hold recovers (make test). On
-       transistors the wake at 8 LSB holds at typical; see F10 for slow_cold and fast_hot.
+       transistors the wake at 8 LSB holds at every corner (CI run of fe9c817).
    * - G2
      - Starver gates sized for matching cannot settle on a 5 uA branch within the bias wait.
      - serious
@@ -295,7 +295,8 @@ README.
      - serious
      - A keeper that is cut while the latch is open.
      - Row ed_code_capture (bench ed_capture), every corner: the circuit before the fix read 495
-       steps at slow_cold; with H1 to H3 it reads 0.22, 0.11 and 0.36 steps
+       steps at slow_cold; with H1 to H3 it reads 0.11, 0.22 and 0.36 steps at typical, slow_cold
+       and fast_hot (CI run of fe9c817) and at most 0.42 steps at the crossed corners
        (doc/failures/ed-code-capture.md).
    * - H2
      - The whole-circuit decks delay every logic output by ngspice's default 1 ns.
@@ -319,7 +320,11 @@ README.
      - A search trial is lost on about 100 ps of numerical difference.
      - serious
      - Find the race in the trial's edges and give it 0.5 ns at every corner.
-     - Open, see the README. The wake-up at reltol 1e-3 and 2e-3 is not run.
+     - The race is in the simulator: a 0.48 ns step across a fine ramp's trip point flipped both
+       excess-delay chains' start latches, so the whole-circuit decks hold the step to 250 ps
+       (doc/failures/search-trial-lost.md). The wake-up at typical with reltol 1e-3 gave the same
+       search as with 2e-3, its trial arrivals within 30 ps (outside CI, on f5a603e), and valid
+       rises at 1.78 us at every corner (CI run of fe9c817).
    * - H5
      - The line's current is set by its clears and input devices, and its starvers are in triode.
      - serious

@@ -4,7 +4,7 @@ The loop period is set by the f edge: excess delay, VTC, phase detector and the 
 
     fine = integral + KP b - FF (d + SLOPE (d - d_before))
 
-Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is the output code of the pulse before and d_before the one before that. The integral moves by KI on every decision. The feed-forward takes the input swing out of the fine range, because the f path through the VTC grows by Delta for every LSB of input. The plan put Delta at about five fine steps at every corner (5.6, 5.1 and 5.4); on transistors it is 5.0, 3.5 and 7.0 at typical, slow_cold and fast_hot (ed_range in the CI run of 5e7937f; fine_step in signoff/pending). The integral carries only what the feed-forward misses: the ratio's residue, drift and the search's error. A fine integral at either end of its range starts a new coarse search.
+Here b is the last decision (+1 on lead, -1 on lag, 0 inside the window), d is the output code of the pulse before and d_before the one before that. The integral moves by KI on every decision. The feed-forward takes the input swing out of the fine range, because the f path through the VTC grows by Delta for every LSB of input. The plan put Delta at about five fine steps at every corner (5.6, 5.1 and 5.4); on transistors it is 5.0, 3.5 and 7.0 at typical, slow_cold and fast_hot (ed_range in the CI run of fe9c817; fine_step in signoff/pending). The integral carries only what the feed-forward misses: the ratio's residue, drift and the search's error. A fine integral at either end of its range starts a new coarse search.
 
 | Parameter | Value | Meaning |
 |---|---|---|
@@ -99,7 +99,7 @@ Each trial injects one pulse and judges it against the first clock edge after th
 
 A trial is late when done has not toggled again, when lag is set, or when the sampler has written no code (therm1 low) and lead is not set. The last rule is needed because done toggles up to (u - 2) Delta before the returning f edge, and lag follows that edge, so a pulse arriving within about 0.7 ns before the judging edge would otherwise pass as on time. Below 1 LSB it moves the searched code to the early side of the window, which tracking removes.
 
-The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 8.3, 6.2 and 10.9 fine steps at typical, slow_cold and fast_hot (loop_path and ed_range in the CI run of 5e7937f). Both parts are gate delays. TRIAL_OFFSET is one fixed number because they scaled roughly with the fine step over corners, which the fine step no longer does: trial_late_ns scales by 1.46 and 0.77 against typical, the fine step by 1.95 and 0.59. In the whole circuit it was right at fast_hot but 5 steps too long at slow_cold, and lock is still lost at both corners (failure note "Lock lost after close at slow_cold and fast_hot").
+The trial's f path is longer than a passed pulse's. The injected f comes with its r and waits in the sampler for the go latch, four gates after r, and it leaves the phase detector through the clock gate and the inj nor. loop_path prints the difference as trial_late_ns (0.49 ns at typical). The search keeps the longest code whose return does not lag, so its return sits up to a fine step ahead of the lag edge, and the closed loop on the searched code runs short by trial_late_ns less that arrival, 8.3, 6.2 and 10.9 fine steps at typical, slow_cold and fast_hot (loop_path and ed_range in the CI run of fe9c817). Both parts are gate delays. TRIAL_OFFSET is one fixed number because they scaled roughly with the fine step over corners, which the fine step no longer does: trial_late_ns scales by 1.46 and 0.77 against typical, the fine step by 1.95 and 0.59. In the whole circuit it was right at fast_hot but 5 steps too long at slow_cold, and lock is still lost at both corners (failure note "Lock lost after close at slow_cold and fast_hot").
 
 The search takes the coarse bits first with the fine code at 128, then the eight fine bits, in 12 trials of 3 cycles. With 2 cycles of power-down release, 32 of bias wait, 2 to close the loop and 17 to valid, valid rises 89 cycles (1.78 us) after pd falls, so a restart does not fit in 2 us.
 
