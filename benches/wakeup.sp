@@ -25,9 +25,9 @@ cvref vref 0 2p
 
 xadc vin vref clk pd code0 code1 code2 code3 code4 valid vdda 0 vddd 0 alnar
 .include circuits/alnar.spice
-* Every logic output settles the synthesised logic's longest path after its clock edge, from
-* `tclsh tools/logic_delay.tcl` at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. The supply tells
-* the three corners apart.
+* Every logic output is delayed by the synthesised logic's longest path from done to the fine code,
+* from `tclsh tools/logic_delay.tcl` at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95. The supply
+* tells the three corners apart.
 .param logic_delay={vdd < 1.7 ? 1.75n : (vdd > 1.9 ? 0.51n : 0.81n)}
 .model alnar_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/alnar_ctrl.vvp"]
 + delay={logic_delay}
