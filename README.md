@@ -95,7 +95,7 @@ The picture is rendered from the built GDS by doc/delay_array_layout.py with KLa
 
 Active currents and the whole circuit's power-down current are from the CI run of fe9c817. The other power-down figures come from `signoff sim signoff/alnar.toml leakage --corner fast_hot` on fe9c817 outside CI, because bench leakage has no row. The sampler's timing gates and the excess delay's output drivers sit behind hvt sleep headers (160 um and 60 um, off in power-down), which took the sampler from 1.098 to 0.039 uA and the excess delay from 0.749 to 0.368 uA at a cost of 1.5 to 4.2 ps on the loop (doc/failures/pd-logic-leakage.md). The whole circuit draws 43 uA more than its blocks at typical, which is the clock buffer, the kit buffers and the pulses that the loop adds over a block bench's fixed widths.
 
-The whole circuit wakes and converts at every corner: valid rises 1.78 us after pd falls at typical, slow_cold and fast_hot, the first search finds its code, and the settled codes are 7.25, 8.31 and 6.19 for an 8 LSB input. Three faults had kept the loop from holding lock after close at slow_cold and fast_hot. The excess delay's code latches had always-on keepers, which the kit buffers at the code pins could not overcome at slow_cold; the keepers are now cut while a latch is open. The logic's path from done to the fine pins, timed on the synthesised netlist with the kit's cells (tools/logic_delay.tcl), was 2.11, 4.88 and 1.24 ns, longer than r's way into the excess delay at slow_cold, while the decks gave every logic output ngspice's default of 1 ns. The fine code now leaves through one XOR of edge registers (0.81, 1.75 and 0.51 ns), the whole-circuit decks give d_cosim that delay at each corner, and each chain takes its fine bits at the end of its coarse ramp, with the fine ramp held at vdda until then. Bench ed_capture moves the code 0.3 ns (fine) and 1 ns (coarse) before r in both swap states, and no capture is wrong at any corner or crossed corner (doc/failures/ed-code-capture.md). Last, search trials near the lag edge were lost when ngspice took a 0.48 ns step across a fine ramp's trip point and both chains' start latches flipped in it. The whole-circuit decks now hold the step to 250 ps (doc/failures/search-trial-lost.md), and the wake-up at typical with reltol 1e-3 gave the same search, its trial arrivals within 30 ps of those with 2e-3 (outside CI, on f5a603e).
+The whole circuit wakes and converts at every corner: valid rises 1.78 us after pd falls at typical, slow_cold and fast_hot, the first search finds its code, and the settled codes are 7.25, 8.31 and 6.19 for an 8 LSB input. Three faults had kept the loop from holding lock after close at slow_cold and fast_hot. The excess delay's code latches had always-on keepers, which the kit buffers at the code pins could not overcome at slow_cold; the keepers are now cut while a latch is open. The logic's path from done to the fine pins, timed on the synthesised netlist with the kit's cells (tools/logic_delay.tcl), was 2.11, 4.88 and 1.24 ns, longer than r's way into the excess delay at slow_cold, while the decks gave every logic output ngspice's default of 1 ns. The fine code now leaves through one XOR of edge registers (0.81, 1.75 and 0.51 ns), the whole-circuit decks give d_cosim that delay at each corner, and each chain takes its fine bits at the end of its coarse ramp, with the fine ramp held at vdda until then. Bench ed_capture moves the code 0.3 ns (fine) and 1 ns (coarse) before r in both swap states, and no capture is wrong at any corner, nor at the five crossed corners (make crossed on f5a603e, outside CI; doc/failures/ed-code-capture.md). Last, search trials near the lag edge were lost when ngspice took a 0.48 ns step across a fine ramp's trip point and both chains' start latches flipped in it. The whole-circuit decks now hold the step to 250 ps (doc/failures/search-trial-lost.md), and the wake-up at typical with reltol 1e-3 gave the same search, its trial arrivals within 30 ps of those with 2e-3 (outside CI, on f5a603e).
 
 The trial pulse of the search arrives late because its f waits for the sampler's go latch and leaves the phase detector through the clock gate (loop_path prints trial_late_ns), so the logic starts the closed loop 9 fine codes beyond the searched code (TRIAL_OFFSET). f_wander is met at fast_hot (0.49 ns) but not at typical and slow_cold (0.70 and 1.80 ns): the arrival swings from pass to pass as the code dithers, and the feed-forward's five fine steps an LSB are far from the 3.45 and 6.93 that the fine step gives at the extreme corners (fine_step in signoff/pending). In the DC sweep at typical valid holds at all nine levels; groups 1 and 2 read 0.70 and 0.85 LSB, and group 3 misses by 0.006 LSB (1.006 LSB), from a transfer gain of 0.956.
 
