@@ -14,20 +14,20 @@ On the circuit before these changes (c72cf5f), every change under test was wrong
 
 excess_delay_latch had an always-on keeper (0.42/4) against a 0.42/0.15 pass gate, and the kit buf_1 at the pin drives both chains' latches. At slow_cold q crept to the inverter's threshold and took about 3 ns to resolve. The keeper now has a series pfet on open and a series nfet on open_n, so it is cut while the latch is open. The keeper keeps its length, so the reset nfets of the swap toggle fight the same keeper as before.
 
-With this alone, the first version of the bench read 0.41 steps at slow_cold for changes 1 ns before r (from 580 steps). The latch is also the swap toggle's master and slave and the r/f tag.
+With this alone, the first version of the bench read 0.41 steps at slow_cold for changes 1 ns before r, against 580 steps on the old latch. The latch is also the swap toggle's master and slave and the r/f tag.
 
 ## Attempt 2: the logic's delay, and a shorter path
 
-tools/logic_delay.tcl synthesises alnar_ctrl with Yosys onto the kit's cells and times it with OpenSTA at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, 3 fF on every output. The fine code went through the tracking banks, a mux on done, the track/search mux and the Gray encoder, and reached its pins 2.11, 4.88 and 1.24 ns after done. In the whole circuit r enters the excess delay about 2.5 ns after done at slow_cold and about 1.1 ns at fast_hot, so the real logic would have missed every pass at slow_cold.
+tools/logic_delay.tcl synthesises alnar_ctrl with Yosys onto the kit's cells and times it with OpenSTA at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95, 3 fF on every output. The fine code went through the tracking banks, a mux on done, the track/search mux and the Gray encoder, and reached its pins 2.11, 4.88 and 1.24 ns after done. In the whole circuit r enters the excess delay 2.1 to 2.5 ns after done at slow_cold and 1.0 to 1.2 ns at fast_hot (doc/loop_tracking.md), so the real logic would have missed every pass at slow_cold.
 
 The fine code now leaves through one XOR per bit of three registers: one on each edge of done, each loaded with the new Gray code XOR the other register and the searched code, and the searched code itself. The path from done is a clock-to-output and the XOR, 0.81, 1.75 and 0.51 ns. The outputs on clk (pd_a, rst, acq, code, valid and the search's fine code) reach 1.37, 3.19 and 0.86 ns at most, well inside the half period before the edge they serve. The whole-circuit decks give d_cosim the done path's delay at each corner, picked by the supply. With the output bridge the fine code reaches the pins' kit buffers 0.50, 0.33 and 0.45 ns before r enters at typical, slow_cold and fast_hot (the edge plan in doc/loop_tracking.md), and in a copy of the wakeup deck at fast_hot with the nodes saved, the pins settled 0.37 to 0.56 ns before r left the sampler.
 
 ## Attempt 3: fine bits taken at the end of the coarse ramp
 
-The fine loads act only on the second ramp, so each chain's fine latches now stay open until its coarse ramp ends (open_fine falls with q1) and reopen with the coarse ones. This moves the fine code's deadline later by the coarse ramp, at least the 1.0 to 2.3 ns of coarse 0.
+The fine loads act only on the second ramp, so each chain's fine latches now stay open until its coarse ramp ends (open_fine falls with q1) and reopen with the coarse ones. This moves the fine code's deadline later by the coarse ramp, 7.6 ns at coarse 7, the searched coarse code at fast_hot (the saved nodes of doc/failures/search-trial-lost.md).
 
 Measured alone, this left fine switches moving while the fine ramp floated between go and the end of the coarse ramp. At fast_hot r came 15 to 19 ps early in the passes that met a change 0.3 ns before r (0.63 steps). The fine ramp's precharge now follows q1 instead of go, so the ramp is held at vdda until it starts. That costs about 0.12 ns of the shortest delay at slow_cold through the precharge pfet's gate on q1: ed_min 2.30 ns and ed_headroom 1.22 ns there (signoff sim of ed_range and loop_path at slow_cold, outside CI).
 
-ed_code_capture then reads 0.22, 0.11 and 0.36 steps at slow_cold, typical and fast_hot (met). The changes at 0.3 ns on the fine pins alone read at most 0.16 steps; the largest figures are the coarse changes at 1 ns into chain a.
+ed_code_capture then reads 0.11, 0.22 and 0.36 steps at typical, slow_cold and fast_hot (met, CI run of fe9c817). The changes at 0.3 ns on the fine pins alone read at most 0.16 steps; the largest figures are the coarse changes at 1 ns into chain a.
 
 In the whole circuit the loop now holds lock after close at every corner once the search's lost trials are also mended (doc/failures/search-trial-lost.md).
