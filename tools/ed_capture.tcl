@@ -54,9 +54,9 @@ proc ed_capture::check {change} {
     }
 }
 
-# Passes of each code: three (the change, a steady pass with the chains swapped, and the reference
-# in the same chains as the change), and a fourth where the next change must meet the other chain.
-# Chain a takes r in every even pass after rst.
+# Passes of each code: three (the change, a steady pass with the chains swapped, and a steady pass
+# in the change's chains, which gives the fine step for the first and last codes), and a fourth
+# where the next change must meet the other chain. Chain a takes r in every even pass after rst.
 proc ed_capture::passes {changes} {
     set counts {}
     set pass 0
@@ -66,7 +66,6 @@ proc ed_capture::passes {changes} {
         if {$pass > 0 && [lindex $change 2] eq "-"} {error "ed_capture: only the first code may have no chain"}
         set count 3
         if {$next ne ""} {
-            check $next
             set chain [expr {($pass + 3) % 2 == 0 ? "a" : "b"}]
             if {$chain ne [lindex $next 2]} {set count 4}
         }
