@@ -23,7 +23,7 @@ The loop runs on its own edges. A pulse is a pair of rising edges r and f, and i
 
 ## Results
 
-Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit fe9c817 (2026-12-22, 8 cores, 8 workers for signoff/alnar.toml and 3 beside them for signoff/delay_array.toml), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). Every whole-circuit run of it finished within its limit. The drawn array is judged in its own configuration (below) and is not yet in the whole circuit. Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
+Every figure below comes from one run unless its row says otherwise: `.ci/run` on a clean clone of commit fe9c817 (2026-12-22, 8 cores, 8 workers for signoff/alnar.toml and 3 beside them for signoff/delay_array.toml), whose `signoff run signoff/alnar.toml` simulated the committed circuits as schematics (junction areas and estimated wire loads). Every whole-circuit run of it finished within its limit. The drawn array is judged in its own configuration (below) and fails in the whole circuit at typical (see Drawn array). Every block bench takes its current from the bias cell. Unmet rows, and everything not built yet, stand in signoff/pending, which CI prints.
 
 | Row or figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The DTC/TDC array is drawn by layout/delay_array.tcl from the PDK's device gener
 | unit delay, extracted, no mismatch | 260 ps on the schematic | 383 ps | 536 ps | 306 ps | CI, array_inl |
 | line and sampler current, extracted | 488 uA on the schematic | 726 uA | 599 uA | 1001 uA | CI, array_inl |
 
-Both INL rows are met on the extracted array with the flops' state forced code by code, and signoff holds them open because the bias cell and the sampler in their benches are not drawn yet. At fast_hot the drawn array fails as a TDC: after code 16 the next pass reads 16 at any width, because the clear reaches the taps after the sampler relaunches the line. array_inl forces the flops' state in rising order and never follows code 16 with a narrow pulse, so neither row shows this. The drawing is not good enough to replace the schematic in the whole circuit. Its unit is 47% slower than the schematic's, because the wiring adds 10.0 fF to each middle node and 15.4 fF to each tap against budgets of 5 and 8 fF (doc/failures/array-wiring-load.md), and it draws more current because the line's clear nets carry 162 and 171 fF of wiring while their drivers are sized for gate load, so the clear devices fight the starvers for about a nanosecond at every edge (doc/failures/array-clear-fight.md). The clear drivers in circuits/delay_array.spice must be sized for the wired nets. The replica units sit at the right end of the rows instead of being interleaved with the main line. The line's own INL is small (tap_inl): most of the INL of the locked inl row comes from the sampler's tap mux, which line_taps leaves out.
+Both INL rows are met on the extracted array with the flops' state forced code by code, and signoff holds them open because the bias cell and the sampler in their benches are not drawn yet. At fast_hot the drawn array fails as a TDC: after code 16 the next pass reads 16 at any width, because the clear reaches the taps after the sampler relaunches the line. array_inl forces the flops' state in rising order and never follows code 16 with a narrow pulse, so neither row shows this. The drawing is not good enough to replace the schematic in the whole circuit. With it in place of the line's schematic, the whole circuit fails to wake up at typical: after close the loop loses lock and the search restarts. Its unit is 47% slower than the schematic's, because the wiring adds 10.0 fF to each middle node and 15.4 fF to each tap against budgets of 5 and 8 fF (doc/failures/array-wiring-load.md), and it draws more current because the line's clear nets carry 162 and 171 fF of wiring while their drivers are sized for gate load, so the clear devices fight the starvers for about a nanosecond at every edge (doc/failures/array-clear-fight.md). The clear drivers in circuits/delay_array.spice must be sized for the wired nets. The replica units sit at the right end of the rows instead of being interleaved with the main line. The line's own INL is small (tap_inl): most of the INL of the locked inl row comes from the sampler's tap mux, which line_taps leaves out.
 
 ![delay_array layout](doc/delay_array_layout.png)
 
